@@ -1,25 +1,40 @@
-reference sink current at the rail
+reference sink current through the shunt
 vdd vdd_s 0 {vdd}
 rdd vdd_s vdd 1
 vrail rail_s 0 {vrail}
 rrail rail_s vrail 0.05
-rsh vrail snsn 10m tc1=3.9e-3
-lsh snsn isnk_l 0.5n
+
+* shunt and load end
+rsh vrail load 10m tc1=3.9e-3
+lsh load isnk_l 0.5n
 visnk isnk_l isnk 0
+
+* reference current and enable
 iref vdd iref 10u
 rref vdd iref 100meg
 ven en_s 0 {vdd}
 ren en_s sink_en 100
-xb iref nref ib1 ib2 ib3 ib4 vcm_in vcm_out vdd 0 brs_bias
-xs isnk nref sink_en vrail vdd 0 brs_sink
-rl1 ib1 0 70k
-rl2 ib2 0 70k
-rl3 ib3 0 70k
-rl4 ib4 0 70k
+
+xb iref ib_fdda ib_ota1 ib_ota2 ib_sink vcm_in vcm_out vdd 0 brs_bias
+xs isnk iref ib_sink sink_en vrail vdd 0 brs_sink
+
+* the other bias outputs land in their amplifiers' diodes
+xl1 ib_fdda ib_fdda 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4
+xl2 ib_ota1 ib_ota1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4
+xl3 ib_ota2 ib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4
+
 .control
+set num_threads=1
 op
 let isink = i(visnk) * 1000
+let vg = v(xs.g1)
+let vc = v(xs.vcas)
+let vds = v(xs.dc) - v(xs.rs)
+let isub = (abs(@m.xs.xmout.msky130_fd_pr__nfet_g5v0d10v5[isub]) + abs(@m.xs.xmcas.msky130_fd_pr__nfet_g5v0d10v5[isub])) * 1e6
 echo "isink_ma = $&isink"
-let ileak = 0
+echo "vg_out_v = $&vg"
+echo "vg_cas_v = $&vc"
+echo "vds_out_v = $&vds"
+echo "isub_ua = $&isub"
 .endc
 .end

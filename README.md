@@ -16,21 +16,25 @@ VRAIL --+--[ Rsh 10 mOhm ]--+--> load
           +-------v-------+  BOP/BON  +------------------+
           | brs_fdda G=10 |---------->| brs_modulator    |---> BIT
           +---------------+           +------------------+
-  brs_clkgen, brs_bias, brs_seq (windows, SINK_EN, ZMODE, MRST, GAIN, ZERO, READ)
+  brs_clkgen, brs_bias, brs_seq (windows, SINK_EN, MRST, GAIN, READ)
 ```
 
 ## Status
 
-The design is at its first cut. Built so far: brs_bias and brs_sink as xschem schematics, the sink
-bench, and a first brs_ota schematic with its phase-margin bench (not yet in the sign-off
-configuration). Every other block, bench and row is open and listed in signoff/pending.
+The design is at its first cut. Built so far: brs_bias and brs_sink as xschem schematics with
+their sink, sink_step and bias_startup benches. Every other block, bench and row is open and
+listed in signoff/pending.
 
 ## Results
 
-| Figure | Value | Run | View |
-|---|---|---|---|
-| sink isink_ma, tt, 3.0 V rail | 15.07 mA (limit 19.8 to 20.2) | `signoff sim signoff/bafrailsense.toml sink --corner tt --at vrail=3.0 --samples 0` | schematic |
-| sink isink_ma, tt, 5.5 V rail | 20.59 mA | same, vrail=5.5 | schematic |
+Figures from `signoff run signoff/bafrailsense.toml`, schematic transistors, over tt, ss_cold and
+ff_hot, rails of 3.0 and 5.5 V where the row names them, 16 fixed-seed samples on the sink rows.
+
+| Figure | Limit | Least | Greatest | View |
+|---|---|---|---|---|
+| sink isink_ma (sink_current, sink_ratio) | 19.8 to 20.2 and 19.94 to 20.06 mA | 19.998 | 20.057 | schematic |
+| sink_step t_settle_us | at most 16 us | 4.83 | 5.71 | schematic |
+| bias_startup t_start_us | at most 15 us | 10.63 | 11.38 | schematic |
 
 ## Use
 
