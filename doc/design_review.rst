@@ -1,22 +1,37 @@
 Design review
 =============
 
-Findings on the architecture, with the run that covers each. None of the covering runs exists yet
-unless the last column says so.
+Findings on the architecture, each with the run that covers it. The last column says whether that
+run exists in the project now. R2 and R4 were replaced by R15 and R14, and R19 changed the unit
+counts of R14.
 
-==== ======== ============================================================== ==================================================== =========
-Id   Severity Failing case                                                   Fix                                                  Run
-==== ======== ============================================================== ==================================================== =========
-R1   high     4 A at 125 C plus the 20 mA step is 55.9 mV, past 50 mV        modulator converts +-72 mV, stable to 60 mV           not yet
-R2   high     unchopped first-integrator offset, about 0.15 mV at the input  zero window in each calibration                      not yet
-R3   high     clock edges at 1.98 V exceed the stress limit for picoseconds  stress counted over 1 ns, raw peak printed           not yet
-R4   high     one-stage 2000:1 sink loads IREF with nanofarads               two-stage sink, biases from the IREF diode           sink bench (current only)
-R5   high     rail ramp charge drives VCM_IN to the junction clamp           plates held at VSS while reset and 32 cycles after   not yet
-R6   medium   a 2.7 V rail trip misses a 3.0 V rail at -40 C                 trips near 2.2 V and 1.9 V                           not yet
-R7   high     1.8 V transmission gates do not conduct near 0.9 V at ss_cold  native or low-threshold switches                     not yet
-R8   medium   error budget per temperature exceeded 2 %                      budget with +-72 mV range and zero window            not yet
-R9   medium   5 pF plates and 30 nV/rtHz give 0.18 % on GAIN                 10 pF plates, buffer below 20 nV/rtHz                not yet
-R10  medium   buffer raw offset square wave exceeds the stable range         raw offset below 0.33 mV at 1 sigma                  not yet
-R11  high     whole-IP runs with a synthesised sequencer exceed CI time      d_cosim in transients, timed benches                 not yet
-R12  medium   RAIL_OK dip in the sink-on window still gives a valid GAIN     RAIL_OK falling aborts a calibration                 not yet
-==== ======== ============================================================== ==================================================== =========
+==== ======== ================================================================ ====================================================== ===================================================
+Id   Severity Failing case                                                     Fix                                                    Run, and whether it exists
+==== ======== ================================================================ ====================================================== ===================================================
+R1   high     4 A at 125 C plus the 20 mA step is 55.9 mV, past 50 mV          modulator converts +-72 mV, stable to 60 mV             chain_high at every corner; not built
+R2   high     unchopped first-integrator offset, about 0.15 mV at the input    replaced by R15 (no zero window)                       see R15
+R3   high     clock edges at 1.98 V exceed the stress limit for picoseconds    stress counted over 1 ns, raw peak printed             startup at ff_hot, both orders; not built
+R4   high     one-stage 2000:1 sink loads IREF with nanofarads                 replaced by R14; IREF now carries 20 pF and two gates  bias_startup at every corner; built, met
+R5   high     rail ramp charge drives VCM_IN to the junction clamp             plates held at VSS while reset and 32 cycles after     startup at ff_hot, VDD first; not built
+R6   medium   a 2.7 V rail trip misses a 3.0 V rail at -40 C                   trips near 2.2 V and 1.9 V                             railok at every corner
+R7   high     1.8 V transmission gates do not conduct near 0.9 V at ss_cold    native or low-threshold switches                       switch bench at ss_cold
+R8   medium   error budget per temperature exceeded 2 %                        per-temperature budget, accumulated GAIN               model at -40 C with swept loads; not built
+R9   medium   5 pF plates and 30 nV/rtHz give 0.18 % on GAIN                   10 pF plates, buffer below 20 nV/rtHz                  pm_buffer .noise; built, missed at tt and ff_hot
+R10  medium   buffer raw offset square wave exceeds the stable range           raw offset below 0.33 mV at 1 sigma                    pm_buffer with 8 samples; built, missed (0.40 mV)
+R11  high     whole-IP runs with a synthesised sequencer exceed CI time        d_cosim in transients, timed benches                   timed CI run; bench times in the README
+R12  medium   RAIL_OK dip in the sink-on window still gives a valid GAIN       RAIL_OK falling aborts a calibration                   sequencer bench; not built
+R13  high     a zero window at start-up held BIT at 0.50 for 65 ms at 20 mV    no zero window; t_valid on the shunt voltage           startup with the real sequencer; not built
+R14  high     a sink 0.95 % off passes its row and reads 2.3 % off             resistor-ratio sink held by an amplifier, 0.3 % row    sink_ratio, 16 samples, every corner; built, met
+R15  high     first-integrator flicker noise differs between the two windows   first OTA chopped inside its integrator                mod_offset and pm_ota .noise; not built
+R16  high     no transistor run above 20 mV, compression at 56 mV unseen       chain_high at 60 mV, model takes two transfer points   chain_high; not built
+R17  high     losing the rail with both flags high leaves a frozen reading     RAIL_OK falling clears both flags, recalibrates        sequencer bench cases; not built
+R18  high     first-cut sink gave 15.07 mA at a 3.0 V rail                     regulated resistor-ratio sink, gate drive from rail    sink at both rails; built, met
+R19  high     1.0 V on Rs with bodies at VSS leaves the sink short at ss_cold  0.5 V on Rs, bodies on their own sources              sink at ss_cold and 3.0 V with gate voltages; met
+R20  high     cascode substrate current, 1.4 to 1.7 % at 5.5 V, bypasses Rs    bodies on sources return it through Rs                 sink at 5.5 V printing isub_ua; built, met
+R21  high     a plain count difference errs by 2 counts in GAIN               accumulated running count, 8 fraction bits             sequencer bench with a known bitstream; not built
+R22  medium   three chopped residues and the modulator input add to 17 uV      5.8 uV a residue, 5 uV at the modulator input          mod_offset with 8 samples; not built
+==== ======== ================================================================ ====================================================== ===================================================
+
+The sink bench prints the substrate current of both 5 V devices. It is largest at ss_cold with a
+5.5 V rail, 112 to 132 uA over 16 samples (0.6 % of ISNK), and ISNK there still reads 19.999 to
+20.043 mA (`signoff sim` of the sink bench, schematic), so the current returns through Rs.
