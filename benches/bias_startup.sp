@@ -23,7 +23,7 @@ xl1 d1 d1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4
 xl2 d2 d2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4
 xl3 d3 d3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4
 
-.save i(v1) i(v2) i(v3) v(vcm_in) v(vcm_out)
+.save i(v1) i(v2) i(v3) v(vcm_in) v(vcm_out) i(vdd)
 .tran 10n 40u 0 50n
 
 .control
@@ -52,6 +52,9 @@ let t_start = (tworst - 1e-6) * 1e6
 meas tran ibias avg i(v1) from=36u to=40u
 let ibias_ua = ibias * 1e6
 echo "t_start_us = $&t_start"
+meas tran isupply avg i(vdd) from=36u to=40u
+let idd_ua = -isupply * 1e6
 echo "ibias_ua = $&ibias_ua"
+echo "idd_ua = $&idd_ua"
 .endc
 .end
