@@ -109,11 +109,12 @@ C {devices/lab_pin.sym} 800 430 0 1 {name=l65 sig_type=std_logic lab=IB_OTA1}
 C {devices/lab_pin.sym} 760 400 0 0 {name=l66 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 800 370 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 400 0 1 {name=l68 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 400 0 0 {name=MPO3 L=8 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 400 0 0 {name=MPO3 L=8 W=22.4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1060 430 0 1 {name=l69 sig_type=std_logic lab=IB_OTA2}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l70 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1060 370 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 400 0 1 {name=l72 sig_type=std_logic lab=VDD}
+T {7 uA, second integrator} 1070 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 400 0 0 {name=MPO4 L=8 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 430 0 1 {name=l73 sig_type=std_logic lab=IB_SINK}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l74 sig_type=std_logic lab=PG}
