@@ -20,124 +20,128 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=IBN}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {bias diode, 10 uA unit} 40 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=8 W=112 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=8 W=256 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=TS}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l7 lab=IBN}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
-T {signal tail, 3.5 units} 340 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M43 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {signal tail, 8 units} 340 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M43 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l9 lab=TS}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l11 lab=NCM}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l12 lab=VSS}
-T {cmfb share of the tail, 5 uA} 640 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M3 L=8 W=112 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cmfb share of the tail, 2 to 5 uA} 640 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M3 L=8 W=256 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 lab=TF}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l15 lab=IBN}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=VSS}
-T {feedback tail, 3.5 units} 940 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M44 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {feedback tail, 8 units} 940 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M44 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l17 lab=TF}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l19 lab=NCM}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M4 L=8 W=64 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M4 L=8 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l21 lab=CT}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l23 lab=IBN}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l24 lab=VSS}
-T {cmfb tail, 2 units} 1540 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M5 L=8 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cmfb tail, 1 unit} 1540 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M5 L=8 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l25 lab=PB}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l27 lab=IBN}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M6 L=8 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {half unit} 1840 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M6 L=8 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l29 lab=PB2}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l31 lab=IBN}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M7 L=8 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {half unit} 2140 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M7 L=8 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l33 lab=VCP}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l35 lab=IBN}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=M20 L=4 W=12 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {half unit} 40 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=M20 L=8 W=12 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l37 lab=PB}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l38 lab=VDD}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l39 lab=PB}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l40 lab=VDD}
-T {fold reference} 340 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M21 L=2 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fold reference, 5 uA at the fold source length} 340 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M21 L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l41 lab=PB2}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l42 lab=VDD}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l43 lab=PB2}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=M22 L=4 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {output stage reference, 5 uA} 640 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=M22 L=4 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l45 lab=VCP}
 C {devices/lab_pin.sym} 920 270 0 1 {name=l46 lab=VDD}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l47 lab=VCP}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l48 lab=VDD}
-T {sets about 0.6 V across the fold sources} 940 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M10 L=2 W=200 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
+T {sets 0.6 to 0.8 V across the fold sources} 940 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M10 L=1.5 W=260 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l49 lab=F1}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l50 lab=TS}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l51 lab=INP}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l52 lab=TS}
-T {large pair for offset, about 2 pF a side} 1240 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=M11 L=2 W=200 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
+T {42 uA near weak inversion for noise, 390 um2 for offset at about 2 pF a side} 1240 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=M11 L=1.5 W=260 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 270 0 1 {name=l53 lab=F2}
 C {devices/lab_pin.sym} 1520 330 0 1 {name=l54 lab=TS}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l55 lab=INN}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l56 lab=TS}
-T {large pair for offset, about 2 pF a side} 1540 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M12 L=2 W=200 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
+T {42 uA near weak inversion for noise, 390 um2 for offset at about 2 pF a side} 1540 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M12 L=1.5 W=260 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l57 lab=F1}
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l58 lab=TF}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l59 lab=GFA}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l60 lab=TF}
 T {identical to the signal pair} 1840 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=M13 L=2 W=200 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=M13 L=1.5 W=260 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 270 0 1 {name=l61 lab=F2}
 C {devices/lab_pin.sym} 2120 330 0 1 {name=l62 lab=TF}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l63 lab=GFB}
 C {devices/lab_pin.sym} 2120 300 0 1 {name=l64 lab=TF}
 T {identical to the signal pair} 2140 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 600 0 0 {name=M14 L=0.5 W=4 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 600 0 0 {name=M14 L=0.5 W=8 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l65 lab=GFA}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l66 lab=FBN}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l67 lab=CHOP}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l68 lab=VSS}
-T {native, conducts near 0.9 V at ss_cold} 40 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 600 0 0 {name=M15 L=0.5 W=4 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+T {native, conducts near 0.9 V at ss_cold, wide for its thermal noise} 40 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 600 0 0 {name=M15 L=0.5 W=8 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 1 {name=l69 lab=GFB}
 C {devices/lab_pin.sym} 320 630 0 1 {name=l70 lab=FBP}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l71 lab=CHOP}
 C {devices/lab_pin.sym} 320 600 0 1 {name=l72 lab=VSS}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 600 0 0 {name=M16 L=0.5 W=4 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 600 0 0 {name=M16 L=0.5 W=8 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l73 lab=GFA}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l74 lab=FBP}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l75 lab=CHOPB}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 600 0 0 {name=M17 L=0.5 W=4 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 600 0 0 {name=M17 L=0.5 W=8 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 570 0 1 {name=l77 lab=GFB}
 C {devices/lab_pin.sym} 920 630 0 1 {name=l78 lab=FBN}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l79 lab=CHOPB}
 C {devices/lab_pin.sym} 920 600 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M18 L=4 W=60 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M18 L=8 W=216 nf=36 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l81 lab=F1}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l83 lab=PB}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l84 lab=VDD}
-T {fold source, 5 units} 1240 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M19 L=4 W=60 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fold source, about 88 uA, long and large against its offset share} 1240 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M19 L=8 W=216 nf=36 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 630 0 1 {name=l85 lab=F2}
 C {devices/lab_pin.sym} 1520 570 0 1 {name=l86 lab=VDD}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l87 lab=PB}
 C {devices/lab_pin.sym} 1520 600 0 1 {name=l88 lab=VDD}
-T {fold source, 5 units} 1540 645 0 0 0.2 0.2 {}
+T {fold source, about 88 uA, long and large against its offset share} 1540 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 600 0 0 {name=M25 L=1 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l89 lab=O1A}
 C {devices/lab_pin.sym} 1820 570 0 1 {name=l90 lab=F1}
@@ -148,18 +152,18 @@ C {devices/lab_pin.sym} 2120 630 0 1 {name=l93 lab=O1B}
 C {devices/lab_pin.sym} 2120 570 0 1 {name=l94 lab=F2}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l95 lab=VCP}
 C {devices/lab_pin.sym} 2120 600 0 1 {name=l96 lab=F2}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M8 L=8 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M8 L=8 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l97 lab=O1A}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l99 lab=IBN}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l100 lab=VSS}
-T {same unit as the diode} 40 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M9 L=8 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {half unit, so its noise stays small} 40 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M9 L=8 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 870 0 1 {name=l101 lab=O1B}
 C {devices/lab_pin.sym} 320 930 0 1 {name=l102 lab=VSS}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l103 lab=IBN}
 C {devices/lab_pin.sym} 320 900 0 1 {name=l104 lab=VSS}
-T {same unit as the diode} 340 945 0 0 0.2 0.2 {}
+T {half unit, so its noise stays small} 340 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 900 0 0 {name=M27 L=2 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 870 0 1 {name=l105 lab=VDD}
 C {devices/lab_pin.sym} 620 930 0 1 {name=l106 lab=CT}
@@ -206,41 +210,43 @@ C {devices/lab_pin.sym} 620 1170 0 1 {name=l137 lab=G2P}
 C {devices/lab_pin.sym} 620 1230 0 1 {name=l138 lab=O1B}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l139 lab=CHOPB}
 C {devices/lab_pin.sym} 620 1200 0 1 {name=l140 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=M35 L=0.5 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=M35 L=0.5 W=18 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1170 0 1 {name=l141 lab=OUTP}
 C {devices/lab_pin.sym} 920 1230 0 1 {name=l142 lab=VSS}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l143 lab=G2P}
 C {devices/lab_pin.sym} 920 1200 0 1 {name=l144 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M36 L=0.5 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {sized for the 34 uA stage} 940 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M36 L=0.5 W=18 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l145 lab=OUTN}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=l146 lab=VSS}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l147 lab=G2N}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=l148 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=M37 L=2 W=60 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=M37 L=2 W=36 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1230 0 1 {name=l149 lab=OUTP}
 C {devices/lab_pin.sym} 1520 1170 0 1 {name=l150 lab=VDD}
 C {devices/lab_pin.sym} 1480 1200 0 0 {name=l151 lab=PB2}
 C {devices/lab_pin.sym} 1520 1200 0 1 {name=l152 lab=VDD}
-T {6 units} 1540 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=M38 L=2 W=60 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+T {about 34 uA} 1540 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=M38 L=2 W=36 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=l153 lab=OUTN}
 C {devices/lab_pin.sym} 1820 1170 0 1 {name=l154 lab=VDD}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l155 lab=PB2}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l156 lab=VDD}
-T {6 units} 1840 1245 0 0 0.2 0.2 {}
+T {about 34 uA} 1840 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 1200 0 0 {name=R1 W=1.41 L=5.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 1170 0 0 {name=l157 lab=G2P}
 C {devices/lab_pin.sym} 2100 1230 0 0 {name=l158 lab=ZP}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l159 lab=VSS}
 T {nulling resistor near 1/gm of the output device} 2140 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=C1 W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=C1 W=38 L=38 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l160 lab=ZP}
 C {devices/lab_pin.sym} 0 1530 0 0 {name=l161 lab=OUTP}
+T {scaled with the first-stage gm} 40 1545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 1500 0 0 {name=R2 W=1.41 L=5.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1470 0 0 {name=l162 lab=G2N}
 C {devices/lab_pin.sym} 300 1530 0 0 {name=l163 lab=ZN}
 C {devices/lab_pin.sym} 280 1500 0 0 {name=l164 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1500 0 0 {name=C2 W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1500 0 0 {name=C2 W=38 L=38 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1470 0 0 {name=l165 lab=ZN}
 C {devices/lab_pin.sym} 600 1530 0 0 {name=l166 lab=OUTN}
 C {sky130_fd_pr/res_high_po.sym} 900 1500 0 0 {name=R3 W=1.41 L=5.5 model=res_high_po spiceprefix=X mult=1}
@@ -331,11 +337,12 @@ T {cancels the feedback pair's gate pole} 2140 2145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=C4 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2370 0 0 {name=l229 lab=OUTN}
 C {devices/lab_pin.sym} 0 2430 0 0 {name=l230 lab=FBN}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2400 0 0 {name=M39 L=4 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2400 0 0 {name=M39 L=6 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2370 0 1 {name=l231 lab=DET}
 C {devices/lab_pin.sym} 320 2430 0 1 {name=l232 lab=VSS}
 C {devices/lab_pin.sym} 280 2400 0 0 {name=l233 lab=MID}
 C {devices/lab_pin.sym} 320 2400 0 1 {name=l234 lab=VSS}
+T {trips near 0.8 V, above the mid level that starves the feedback tail} 340 2445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 2400 0 0 {name=M40 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 2430 0 1 {name=l235 lab=DET}
 C {devices/lab_pin.sym} 620 2370 0 1 {name=l236 lab=VDD}
@@ -347,7 +354,7 @@ C {devices/lab_pin.sym} 920 2370 0 1 {name=l239 lab=O1A}
 C {devices/lab_pin.sym} 920 2430 0 1 {name=l240 lab=VSS}
 C {devices/lab_pin.sym} 880 2400 0 0 {name=l241 lab=DET}
 C {devices/lab_pin.sym} 920 2400 0 1 {name=l242 lab=VSS}
-T {pulls the first stage down while mid sits below about 0.5 V, which releases the state with the feedback pair off} 940 2445 0 0 0.2 0.2 {}
+T {pulls the first stage down while mid sits below about 0.8 V, which releases the state with the feedback tail out of saturation} 940 2445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=M42 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2370 0 1 {name=l243 lab=O1B}
 C {devices/lab_pin.sym} 1220 2430 0 1 {name=l244 lab=VSS}
@@ -413,3 +420,9 @@ C {devices/capa.sym} 900 3000 0 0 {name=C19 m=1 value=15f footprint=1206 device=
 C {devices/lab_pin.sym} 900 2970 0 0 {name=l275 lab=TF}
 C {devices/lab_pin.sym} 900 3030 0 0 {name=l276 lab=VSS}
 T {wire-load estimate} 940 3045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3000 0 0 {name=M45 L=20 W=160 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2970 0 1 {name=l400 lab=VSS}
+C {devices/lab_pin.sym} 1220 3030 0 1 {name=l401 lab=VSS}
+C {devices/lab_pin.sym} 1180 3000 0 0 {name=l402 lab=IBN}
+C {devices/lab_pin.sym} 1220 3000 0 1 {name=l403 lab=VSS}
+T {gate capacitor, about 22 pF on ibn, so the ibn pole sits well below the cm loop crossover} 1240 3045 0 0 0.2 0.2 {}
