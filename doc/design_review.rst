@@ -16,8 +16,8 @@ R5   high     rail ramp charge drives VCM_IN to the junction clamp             p
 R6   medium   a 2.7 V rail trip misses a 3.0 V rail at -40 C                   trips near 2.2 V and 1.9 V                             railok at every corner
 R7   high     1.8 V transmission gates do not conduct near 0.9 V at ss_cold    native or low-threshold switches                       switch bench at ss_cold
 R8   medium   error budget per temperature exceeded 2 %                        per-temperature budget, accumulated GAIN               model at -40 C with swept loads; not built
-R9   medium   5 pF plates and 30 nV/rtHz give 0.18 % on GAIN                   10 pF plates, buffer below 20 nV/rtHz                  pm_buffer .noise; built, missed at tt and ff_hot
-R10  medium   buffer raw offset square wave exceeds the stable range           raw offset below 0.33 mV at 1 sigma                    pm_buffer with 8 samples; built, missed (0.40 mV)
+R9   medium   5 pF plates and 30 nV/rtHz give 0.18 % on GAIN                   10 pF plates, buffer below 20 nV/rtHz                  pm_buffer .noise; built, met at 18.5 nV/rtHz
+R10  medium   buffer raw offset square wave exceeds the stable range           raw offset below 0.33 mV at 1 sigma                    pm_buffer with 8 samples; built, met at 0.29 mV
 R11  high     whole-IP runs with a synthesised sequencer exceed CI time        d_cosim in transients, timed benches                   timed CI run; bench times in the README
 R12  medium   RAIL_OK dip in the sink-on window still gives a valid GAIN       RAIL_OK falling aborts a calibration                   sequencer bench; not built
 R13  high     a zero window at start-up held BIT at 0.50 for 65 ms at 20 mV    no zero window; t_valid on the shunt voltage           startup with the real sequencer; not built
