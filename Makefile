@@ -15,7 +15,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(BUILD)/xschem $(BUILD)/xschem-home/$*/.xschem
 	HOME=$(abspath $(BUILD)/xschem-home/$*) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory' -o $(BUILD)/xschem -N $*.raw.spice $<
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  $(BUILD)/xschem/$*.raw.spice > $@
 	rm -f $(BUILD)/xschem/$*.raw.spice
 
