@@ -1,9 +1,11 @@
 # bafrailsense
 
-bafrailsense is a SKY130 transistor-level high-side current sense for the 3.0 to 5.5 V input rail of
-an accelerator chip, feeding power-capping telemetry. A chopped flying-capacitor sampler, an FDDA
-buffer and a second-order switched-capacitor sigma-delta modulator digitise the voltage across a
-10 mOhm copper trace, and a 20 mA reference sink through the same trace calibrates it.
+bafrailsense is a SKY130 transistor-level high-side current sense for the 3.0 to 5.5 V input rail
+of an accelerator chip, feeding power-capping telemetry. A chopped flying-capacitor sampler, an
+FDDA buffer and a second-order switched-capacitor sigma-delta modulator digitise the voltage across
+a 10 mOhm copper trace (full scale 50 mV, riding on the rail). A 20 mA reference sink, 2000 times
+the 10 uA IREF, draws a known step through the same trace, so the host divides its reading by a
+gain word in which the trace resistance, its drift, the buffer gain and the ADC reference cancel.
 
 ```
 VRAIL --+--[ Rsh 10 mOhm ]--+--> load
@@ -11,30 +13,68 @@ VRAIL --+--[ Rsh 10 mOhm ]--+--> load
   +-----v-------------------v-----+        ^
   | brs_core  flying capacitors,  |   +----+-----+
   | rail switches, level shifters |   | brs_sink |<- IREF, SINK_EN
-  +---------------+---------------+   +----------+
+  | brs_railok                    |   +----------+
+  +---------------+---------------+
                   | INP/INN
-          +-------v-------+  BOP/BON  +------------------+
-          | brs_fdda G=10 |---------->| brs_modulator    |---> BIT
-          +---------------+           +------------------+
-  brs_clkgen, brs_bias, brs_seq (windows, SINK_EN, MRST, GAIN, READ)
+          +-------v-------+  OUTP/OUTN  +------------------+
+          | brs_fdda G=10 |------------>| brs_modulator    |---> BIT
+          | chop demod    |             | 2x brs_ota,      |
+          +---------------+             | brs_sarm, brs_dac|
+                                        +------------------+
+  brs_clkgen (phases, pair select, CHOP, FRAME), brs_bias (IREF to biases, VCM_IN, VCM_OUT)
+  brs_seq (windows, SINK_EN, MRST, GAIN, READ)
 ```
 
 ## Status
 
-The design is at its first cut. Built so far: brs_bias and brs_sink as xschem schematics with
-their sink, sink_step and bias_startup benches. Every other block, bench and row is open and
-listed in signoff/pending.
+Every leaf cell exists as an xschem schematic and works at typical on its own bench, and most
+leaf rows hold at all three corners. The assembled levels (brs_core, brs_modulator, the top level),
+the sequencer, the model, the drawn core and the datasheet are not built yet, so the locked rows
+on the whole chain are open and listed in signoff/pending with every other unmet figure.
 
-## Results
+## Leaf cells
 
-Figures from `signoff run signoff/bafrailsense.toml`, schematic transistors, over tt, ss_cold and
-ff_hot, rails of 3.0 and 5.5 V where the row names them, 16 fixed-seed samples on the sink rows.
+Figures at tt (1.8 V, 27 C, rail 5.0 V unless stated) from `signoff sim signoff/bafrailsense.toml
+BENCH --corner tt`, schematic transistors with junction areas and estimated wire loads. The last
+column gives the worst over tt, ss_cold and ff_hot from `signoff run`, where a row names them.
 
-| Figure | Limit | Least | Greatest | View |
+| Cell | Function | Bench | Figure at tt | Worst over corners |
 |---|---|---|---|---|
-| sink isink_ma (sink_current, sink_ratio) | 19.8 to 20.2 and 19.94 to 20.06 mA | 19.998 | 20.057 | schematic |
-| sink_step t_settle_us | at most 16 us | 4.83 | 5.71 | schematic |
-| bias_startup t_start_us | at most 15 us | 10.63 | 11.38 | schematic |
+| brs_sink | regulated 2000:1 resistor-ratio sink, cascoded 5 V NMOS | sink | ISNK 20.001 to 20.049 mA, 16 samples, both rails | 19.998 to 20.057 mA |
+| brs_sink | settling after SINK_EN | sink_step | 5.2 to 5.4 us to 0.05 % | 5.7 us |
+| brs_bias | V-to-I copy of the IREF pin voltage, start-up branch, VCM_IN, VCM_OUT | bias_startup | 10.0 uA outputs, 10.9 us from the start of a 10 us VDD ramp | 11.4 us |
+| brs_fdda | gain-10 chopped FDDA, resistive-average CMFB | pm_buffer | 76.3 / 67.2 deg (dm / cm), gain 10.13, raw offset 0.285 mV (1 sigma, 8 samples), 14.7 nV/rtHz, 275 uA, 1.96 pF input | 74.9 / 67.0 deg, 18.5 nV/rtHz |
+| brs_ota | two-stage Miller OTA with CMFB, both integrators | pm_ota | 71.9 / 74.6 deg, 75.1 dB, 20.1 MHz, 109 uA; second integrator at 7 uA bias 81.7 / 75.7 deg | 65.2 / 60.0 deg, 14.2 MHz at ff_hot |
+| brs_chop, brs_sw_mid, brs_sw_cs, brs_sw_hold | first-integrator chopper, low-threshold transmission gates, plate hold | switch | settling 10.1 ns over 0.4 to 1.4 V, hold 84 uA at 0.1 V | 13.0 ns at ss_cold |
+| brs_sarm, brs_dac | StrongARM with NOR latch, reference switches | sarm | 0.61 ns decision for 1 mV | 1.08 ns at ss_cold |
+| brs_clkgen | non-overlapping phases, pair select, rail controls, CHOP, FRAME | clkgen | 3.3 / 3.6 ns non-overlap, 2.2 ns break-before-make, 8.000 us CHOP and FRAME | 1.8 ns at ff_hot |
+| brs_railok | rail detector with hysteresis, RAIL_OK on VDD | railok | trips 2.20 to 2.25 V rising, 1.92 to 1.97 V falling, 8 samples | 1.72 to 2.47 V |
+| brs_lshift, brs_lshift_on, brs_railsw | rail-referenced level shifters and gate drivers, rail switch | railsw | plate settles in 54 to 62 ns, switches come up in their power-up state | 66 ns |
+
+Two rows are open: the first OTA's gain-bandwidth is 14.2 MHz at ff_hot against 15 MHz, and the
+whole-chain rows wait for the assembled chain.
+
+The buffer's phase margins are computed from its closed-loop transfer to the feedback pair's gates
+(T = H / (1 - H)), which holds because the signal and feedback pairs are identical and the divider
+sits inside the cell. The OTA's loop is broken at its inputs by voltage and current injection.
+
+## Benches
+
+| Bench | Time at tt |
+|---|---|
+| sink (16 samples, two rails) | 3 s |
+| sink_step | 1.4 s |
+| bias_startup | 1.4 s |
+| pm_buffer | 2.2 s |
+| pm_ota | 1.0 s |
+| switch | 31 s |
+| sarm | 7.7 s |
+| clkgen | 133 s |
+| railok (8 samples) | 1.2 s |
+| railsw | 10 s |
+
+A whole `signoff run` took 3 min 38 s on 8 cores. The clock generator must be simulated with time
+steps of 0.5 ns or less, or the kit flip-flops change state away from their clock edges.
 
 ## Use
 
@@ -43,6 +83,11 @@ ff_hot, rails of 3.0 and 5.5 V where the row names them, 16 fixed-seed samples o
 | `make` | netlists every xschem leaf into build/xschem |
 | `make check` | netlists and runs `signoff run` on every configuration in signoff/ |
 
-The project needs `signoff`, the machine's sign-off command, together with xschem, ngspice and the
-sky130A kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that
-everything that failed is listed in signoff/pending.
+The project needs `signoff`, the machine's sign-off command, together with xschem, ngspice and
+the sky130A kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is listed in signoff/pending, which CI prints before the run.
+
+## Documents
+
+doc/design_review.rst holds the review findings with the run that covers each, and doc/notes/
+holds a short note on each design failure met, with its cause and fix.
