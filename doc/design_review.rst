@@ -13,8 +13,8 @@ R2   high     unchopped first-integrator offset, about 0.15 mV at the input    r
 R3   high     clock edges at 1.98 V exceed the stress limit for picoseconds    stress counted over 1 ns, raw peak printed             startup at ff_hot, both orders; not built
 R4   high     one-stage 2000:1 sink loads IREF with nanofarads                 replaced by R14; IREF now carries 20 pF and two gates  bias_startup at every corner; built, met
 R5   high     rail ramp charge drives VCM_IN to the junction clamp             plates held at VSS while reset and 32 cycles after     startup at ff_hot, VDD first; not built
-R6   medium   a 2.7 V rail trip misses a 3.0 V rail at -40 C                   trips near 2.2 V and 1.9 V                             railok at every corner
-R7   high     1.8 V transmission gates do not conduct near 0.9 V at ss_cold    native or low-threshold switches                       switch bench at ss_cold
+R6   medium   a 2.7 V rail trip misses a 3.0 V rail at -40 C                   trips near 2.2 V and 1.9 V                             railok, 8 samples, every corner; built, met
+R7   high     1.8 V transmission gates do not conduct near 0.9 V at ss_cold    native or low-threshold switches                       switch bench at ss_cold; built, met
 R8   medium   error budget per temperature exceeded 2 %                        per-temperature budget, accumulated GAIN               model at -40 C with swept loads; not built
 R9   medium   5 pF plates and 30 nV/rtHz give 0.18 % on GAIN                   10 pF plates, buffer below 20 nV/rtHz                  pm_buffer .noise; built, met at 18.5 nV/rtHz
 R10  medium   buffer raw offset square wave exceeds the stable range           raw offset below 0.33 mV at 1 sigma                    pm_buffer with 8 samples; built, met at 0.29 mV
