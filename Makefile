@@ -10,13 +10,11 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-# xschem keeps the top-level .subckt lines as comments; uncomment them so each leaf is a subcircuit
 $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(BUILD)/xschem $(BUILD)/xschem-home/$*/.xschem
 	HOME=$(abspath $(BUILD)/xschem-home/$*) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory' -o $(BUILD)/xschem -N $*.raw.spice $<
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
-	  $(BUILD)/xschem/$*.raw.spice > $@
+	tclsh tcl/subckt.tcl $(BUILD)/xschem/$*.raw.spice $@
 	rm -f $(BUILD)/xschem/$*.raw.spice
 
 clean:
