@@ -4,9 +4,9 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists check clean
+.PHONY: all netlists test check clean
 
-all: netlists
+all: netlists rtl
 
 netlists: $(NETLISTS)
 
@@ -20,5 +20,10 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 clean:
 	rm -rf $(BUILD)
 
-check: netlists
+test:
+	tclsh tests/all.tcl
+
+check: netlists rtl test
 	signoff run signoff/bafrailsense.toml
+
+include rtl/rtl.mk
