@@ -1,0 +1,140 @@
+brs_modulator bitstream mean and integrator swings at a dc input
+.param vin=0.167 tcyc=500n vrefp=1.4 vrefn=0.4
+
+* supply
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 1
+cdec vdd 0 100p
+
+* clock with 2 ns edges through a driver, rising near 2 ns
+vclk clk_src 0 pulse({vdd} 0 0 2n 2n 248n {tcyc})
+rclk clk_src clk_in 50
+xclkdrv clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+
+* run rises 5 ns after a rising clock edge
+vrun run_src 0 pwl(0 0 505n 0 507n {vdd})
+rrun run_src run_in 50
+xrundrv run_in 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
+
+* reset for the cycle from 1.5 us, whose phi2 starts the first frame
+vmrst mrst_src 0 pwl(0 0 1504n 0 1506n {vdd} 2004n {vdd} 2006n 0)
+rmrst mrst_src mrst_in 50
+xmrstdrv mrst_in 0 0 vdd vdd mrst sky130_fd_sc_hd__buf_2
+
+xclk clk run p1 p1d p2 p2d sela selb rsta rstb ap_p ap_n an_p an_n bp_p bp_n bn_p bn_n
++ chop chopb frame vdd 0 brs_clkgen
+
+* clock generator loads of the sampler and buffer, estimated
+cp1 p1 0 100f
+cp1d p1d 0 100f
+cp2 p2 0 100f
+cp2d p2d 0 100f
+csela sela 0 60f
+cselb selb 0 60f
+crsta rsta 0 60f
+crstb rstb 0 60f
+cap_p ap_p 0 40f
+cap_n ap_n 0 40f
+can_p an_p 0 40f
+can_n an_n 0 40f
+cbp_p bp_p 0 40f
+cbp_n bp_n 0 40f
+cbn_p bn_p 0 40f
+cbn_n bn_n 0 40f
+cchop chop 0 80f
+cchopb chopb 0 80f
+cframe frame 0 20f
+
+* references and common mode, with the decoupling that brs_bias puts on VCM_OUT
+vrp vrefp_src 0 {vrefp}
+rrp vrefp_src vrefp 10
+vrn vrefn_src 0 {vrefn}
+rrn vrefn_src vrefn 10
+vcm vcm_src 0 0.9
+rcm vcm_src vcm 1k
+ccm vcm 0 5p
+
+* ota biases
+ibn1 vdd ibn1 10u
+rbn1 vdd ibn1 100meg
+ibn2 vdd ibn2 7u
+rbn2 vdd ibn2 100meg
+
+* buffer output
+vip inp_src 0 {0.9 + vin / 2}
+vin inn_src 0 {0.9 - vin / 2}
+rip inp_src inp 1k
+rin inn_src inn 1k
+
+xdut inp inn vrefp vrefn vcm p1 p1d p2 p2d chop chopb clk mrst ibn1 ibn2 bit vdd 0 brs_modulator
+.include $ROOT/spice/brs_modulator.sp
+cbit bit 0 20f
+
+.save v(vdd_src) v(clk) v(bit) v(mrst) v(frame) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+* keep the step at 0.5 ns or below for the clock generator's flops
+.tran 0.5n 130.3u
+
+.control
+set num_threads=1
+run
+let vhalf = 0.5 * v(vdd_src)[0]
+let tcyc = 500n
+let ncyc = 256
+
+* the first counted edge is the second after the reset, where BIT holds the decision taken
+* on the reset state, the one the dac applies in the first integrating cycle
+meas tran tmrst when v(mrst)=vhalf fall=1
+meas tran tframe when v(frame)=vhalf rise=1
+meas tran tedge when v(clk)=vhalf rise=1 td=tmrst
+let tfirst = tedge
+let tlast = tfirst + (ncyc - 1) * tcyc
+let frame_to_reset_ns = (tmrst - tframe) * 1e9
+
+* swings over the window
+meas tran y1p_max max v(xdut.y1p) from=tmrst to=tlast
+meas tran y1n_max max v(xdut.y1n) from=tmrst to=tlast
+meas tran y1p_min min v(xdut.y1p) from=tmrst to=tlast
+meas tran y1n_min min v(xdut.y1n) from=tmrst to=tlast
+meas tran y2p_max max v(xdut.y2p) from=tmrst to=tlast
+meas tran y2n_max max v(xdut.y2n) from=tmrst to=tlast
+meas tran y2p_min min v(xdut.y2p) from=tmrst to=tlast
+meas tran y2n_min min v(xdut.y2n) from=tmrst to=tlast
+let int1_max_v = max(y1p_max, y1n_max)
+let int1_min_v = min(y1p_min, y1n_min)
+let int2_max_v = max(y2p_max, y2n_max)
+let int2_min_v = min(y2p_min, y2n_min)
+
+* ones at the clock edges, read from a uniform copy of BIT on the 0.5 ns grid
+set tplot = $curplot
+set first = "$&tfirst"
+set half = "$&vhalf"
+linearize v(bit)
+let ones = 0
+let k = 0
+while k < 256
+  let idx = floor(($first + k * 500n) / 0.5n + 0.5)
+  let b = v(bit)[$&idx]
+  if b > $half
+    let ones = ones + 1
+  end
+  let k = k + 1
+end
+set count = "$&ones"
+setplot $tplot
+let ones = $count
+
+* error in percent of the 50 mV full scale, ideal transfer 1/2 + vsense / 144 mV
+let vdiff = @vip[dc] - @vin[dc]
+let mean = ones / ncyc
+let err_pct_fs = 100 * ((2 * mean - 1) * 72m - vdiff / 8.36) / 50m
+
+echo "ones = $&ones"
+echo "mean = $&mean"
+echo "err_pct_fs = $&err_pct_fs"
+echo "int1_max_v = $&int1_max_v"
+echo "int1_min_v = $&int1_min_v"
+echo "int2_max_v = $&int2_max_v"
+echo "int2_min_v = $&int2_min_v"
+echo "frame_to_reset_ns = $&frame_to_reset_ns"
+.endc
+.end
