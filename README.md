@@ -28,9 +28,14 @@ VRAIL --+--[ Rsh 10 mOhm ]--+--> load
 ## Status
 
 Every leaf cell exists as an xschem schematic and works at typical on its own bench, and most
-leaf rows hold at all three corners. The assembled levels (brs_core, brs_modulator, the top level),
-the sequencer, the model, the drawn core and the datasheet are not built yet, so the locked rows
-on the whole chain are open and listed in signoff/pending with every other unmet figure.
+leaf rows hold at all three corners. The levels above are written as SPICE (spice/brs_core.sp,
+spice/brs_modulator.sp, spice/bafrailsense.sp) and the calibration sequencer as SystemVerilog
+(rtl/brs_seq.sv), which runs inside ngspice through d_cosim with Icarus. No whole-chain transient
+has completed yet: the clock generator needs time steps of 0.5 ns or less, so a 256-cycle run of
+the modulator or the front end takes over an hour a corner, and the chain, offset, idle,
+modulator and mod_offset decks are not in the sign-off configuration. The rows that wait for them,
+and the faults found on the way (a race in the chop counter, a slow VCM_IN, a front-end gain of
+about 9.5 rather than 8.36), are listed in signoff/pending.
 
 ## Leaf cells
 
@@ -50,6 +55,7 @@ column gives the worst over tt, ss_cold and ff_hot from `signoff run`, where a r
 | brs_clkgen | non-overlapping phases, pair select, rail controls, CHOP, FRAME | clkgen | 3.3 / 3.6 ns non-overlap, 2.2 ns break-before-make, 8.000 us CHOP and FRAME | 1.8 ns at ff_hot |
 | brs_railok | rail detector with hysteresis, RAIL_OK on VDD | railok | trips 2.20 to 2.25 V rising, 1.92 to 1.97 V falling, 8 samples | 1.72 to 2.47 V |
 | brs_lshift, brs_lshift_on, brs_railsw | rail-referenced level shifters and gate drivers, rail switch | railsw | plate settles in 54 to 62 ns, switches come up in their power-up state | 66 ns |
+| brs_seq (SystemVerilog, d_cosim) | windows, GAIN from accumulated running counts, READ, RAIL_OK handling | seq_smoke | READ 24 and GAIN 4288 for 3/8 and 5/8 bit patterns, both flags cleared when RAIL_OK falls in a reading window | logic, tt only |
 
 Two rows are open: the first OTA's gain-bandwidth is 14.2 MHz at ff_hot against 15 MHz, and the
 whole-chain rows wait for the assembled chain.
@@ -72,6 +78,7 @@ sits inside the cell. The OTA's loop is broken at its inputs by voltage and curr
 | clkgen | 133 s |
 | railok (8 samples) | 1.2 s |
 | railsw | 10 s |
+| seq_smoke | 39 s |
 
 A whole `signoff run` took 3 min 38 s on 8 cores. The clock generator must be simulated with time
 steps of 0.5 ns or less, or the kit flip-flops change state away from their clock edges.
@@ -80,11 +87,12 @@ steps of 0.5 ns or less, or the kit flip-flops change state away from their cloc
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every xschem leaf into build/xschem |
-| `make check` | netlists and runs `signoff run` on every configuration in signoff/ |
+| `make` | netlists every xschem leaf into build/xschem and compiles the sequencer for Icarus |
+| `make test` | runs the tcltest suites of the Tcl helpers in tcl/ |
+| `make check` | builds, runs the tcltest suites and `signoff run` on every configuration in signoff/ |
 
 The project needs `signoff`, the machine's sign-off command, together with xschem, ngspice and
-the sky130A kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
+the sky130A kit under PDK_ROOT, Icarus Verilog and tclsh 8.6 with tcltest. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, which CI prints before the run.
 
 ## Documents
