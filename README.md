@@ -80,7 +80,7 @@ sits inside the cell. The OTA's loop is broken at its inputs by voltage and curr
 | railsw | 10 s |
 | seq_smoke | 39 s |
 
-A whole `signoff run` took 3 min 38 s on 8 cores. The clock generator must be simulated with time
+The whole of .ci/run, with the tcltest suites and `signoff run`, took 3 min 56 s on 8 cores. The clock generator must be simulated with time
 steps of 0.5 ns or less, or the kit flip-flops change state away from their clock edges.
 
 ## Use
