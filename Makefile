@@ -23,7 +23,9 @@ clean:
 test:
 	tclsh tests/all.tcl
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: netlists rtl test
-	signoff run signoff/bafrailsense.toml
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 include rtl/rtl.mk

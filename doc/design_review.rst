@@ -3,7 +3,7 @@ Design review
 
 Findings on the architecture, each with the run that covers it. The last column says whether that
 run exists in the project now. R2 and R4 were replaced by R15 and R14, and R19 changed the unit
-counts of R14.
+counts of R14. Figures in the last column come from `signoff run` on the schematics.
 
 ==== ======== ================================================================ ====================================================== ===================================================
 Id   Severity Failing case                                                     Fix                                                    Run, and whether it exists
