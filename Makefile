@@ -10,9 +10,12 @@ all: netlists rtl
 
 netlists: $(NETLISTS)
 
+# cells that place brs_dff read its symbol
+$(BUILD)/xschem/brs_clkgen.spice: xschem/brs_dff.sym
+
 $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(BUILD)/xschem $(BUILD)/xschem-home/$*/.xschem
-	HOME=$(abspath $(BUILD)/xschem-home/$*) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	HOME=$(abspath $(BUILD)/xschem-home/$*) XSCHEM_USER_LIBRARY_PATH=$(abspath xschem) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory' -o $(BUILD)/xschem -N $*.raw.spice $<
 	tclsh tcl/subckt.tcl $(BUILD)/xschem/$*.raw.spice $@
 	rm -f $(BUILD)/xschem/$*.raw.spice

@@ -32,8 +32,8 @@ xsr1n g1n y1n MRST VDD VSS brs_sw_cs
 * chop retimed to the start of phi1
 * CHOP changes at the start of phi2, when the integrator moves charge, so each state is registered
 * on P1 and the choppers switch while the summing nodes are isolated
-xfch P1 CHOP VSS VSS VDD VDD chq sky130_fd_sc_hd__dfxtp_1
-xfchb P1 CHOPB VSS VSS VDD VDD chqb sky130_fd_sc_hd__dfxtp_1
+xfch CHOP P1 VDD chq VDD VSS brs_dff
+xfchb CHOPB P1 VDD chqb VDD VSS brs_dff
 xbch chq VSS VSS VDD VDD ch sky130_fd_sc_hd__buf_4
 xbchb chqb VSS VSS VDD VDD chb sky130_fd_sc_hd__buf_4
 
@@ -66,7 +66,7 @@ xsr2n g2n y2n MRST VDD VSS brs_sw_cs
 * the flop takes its decision on the rising edge of P1, a few ns later
 xblat CLK VSS VSS VDD VDD lat sky130_fd_sc_hd__clkbuf_2
 xcmp y2p y2n lat cmpp cmpn VDD VSS brs_sarm
-xfbit P1 cmpp VSS VSS VDD VDD BIT sky130_fd_sc_hd__dfxtp_1
+xfbit cmpp P1 VDD BIT VDD VSS brs_dff
 xbitb BIT VSS VSS VDD VDD BITB sky130_fd_sc_hd__inv_2
 
 * wire-load estimates

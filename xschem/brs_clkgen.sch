@@ -175,17 +175,23 @@ C {devices/lab_pin.sym} 2240 970 0 0 {name=l96 lab=e0}
 C {devices/lab_pin.sym} 2240 1030 0 0 {name=l97 lab=VSS}
 T {wire-load estimate} 2270 1045 0 0 0.15 0.15 {}
 T {start-up, two cycles with both pairs in reset, then pair A} 0 1140 0 0 0.25 0.25 {}
-C {sky130_stdcells/dfrtp_1.sym} 0 1200 0 0 {name=x18 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {brs_dff.sym} 0 1200 0 0 {name=x18}
+C {devices/lab_pin.sym} 90 1200 0 1 {name=l900 lab=VDD}
+C {devices/lab_pin.sym} 90 1220 0 1 {name=l901 lab=VSS}
 C {devices/lab_pin.sym} -90 1180 0 0 {name=l98 lab=e0}
 C {devices/lab_pin.sym} -90 1200 0 0 {name=l99 lab=go}
 C {devices/lab_pin.sym} -90 1220 0 0 {name=l100 lab=go}
 C {devices/lab_pin.sym} 90 1180 0 1 {name=l101 lab=r1}
-C {sky130_stdcells/dfrtp_1.sym} 320 1200 0 0 {name=x19 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {brs_dff.sym} 320 1200 0 0 {name=x19}
+C {devices/lab_pin.sym} 410 1200 0 1 {name=l902 lab=VDD}
+C {devices/lab_pin.sym} 410 1220 0 1 {name=l903 lab=VSS}
 C {devices/lab_pin.sym} 230 1180 0 0 {name=l102 lab=e0}
 C {devices/lab_pin.sym} 230 1200 0 0 {name=l103 lab=r1}
 C {devices/lab_pin.sym} 230 1220 0 0 {name=l104 lab=go}
 C {devices/lab_pin.sym} 410 1180 0 1 {name=l105 lab=r2}
-C {sky130_stdcells/dfrtp_1.sym} 640 1200 0 0 {name=x20 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {brs_dff.sym} 640 1200 0 0 {name=x20}
+C {devices/lab_pin.sym} 730 1200 0 1 {name=l904 lab=VDD}
+C {devices/lab_pin.sym} 730 1220 0 1 {name=l905 lab=VSS}
 C {devices/lab_pin.sym} 550 1180 0 0 {name=l106 lab=e0}
 C {devices/lab_pin.sym} 550 1200 0 0 {name=l107 lab=r2}
 C {devices/lab_pin.sym} 550 1220 0 0 {name=l108 lab=go}
@@ -197,7 +203,9 @@ C {sky130_stdcells/and2_1.sym} 1280 1200 0 0 {name=x22 VGND=VSS VNB=VSS VPB=VDD 
 C {devices/lab_pin.sym} 1220 1180 0 0 {name=l112 lab=r2}
 C {devices/lab_pin.sym} 1220 1220 0 0 {name=l113 lab=pan}
 C {devices/lab_pin.sym} 1340 1200 0 1 {name=l114 lab=pa_d}
-C {sky130_stdcells/dfrtp_1.sym} 1600 1200 0 0 {name=x23 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {brs_dff.sym} 1600 1200 0 0 {name=x23}
+C {devices/lab_pin.sym} 1690 1200 0 1 {name=l906 lab=VDD}
+C {devices/lab_pin.sym} 1690 1220 0 1 {name=l907 lab=VSS}
 C {devices/lab_pin.sym} 1510 1180 0 0 {name=l115 lab=e0}
 C {devices/lab_pin.sym} 1510 1200 0 0 {name=l116 lab=pa_d}
 C {devices/lab_pin.sym} 1510 1220 0 0 {name=l117 lab=go}
@@ -210,7 +218,9 @@ C {sky130_stdcells/and2_1.sym} 320 1400 0 0 {name=x25 VGND=VSS VNB=VSS VPB=VDD V
 C {devices/lab_pin.sym} 260 1380 0 0 {name=l121 lab=r3}
 C {devices/lab_pin.sym} 260 1420 0 0 {name=l122 lab=c0n}
 C {devices/lab_pin.sym} 380 1400 0 1 {name=l123 lab=c0_d}
-C {sky130_stdcells/dfrtp_1.sym} 640 1400 0 0 {name=x26 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {brs_dff.sym} 640 1400 0 0 {name=x26}
+C {devices/lab_pin.sym} 730 1400 0 1 {name=l908 lab=VDD}
+C {devices/lab_pin.sym} 730 1420 0 1 {name=l909 lab=VSS}
 C {devices/lab_pin.sym} 550 1380 0 0 {name=l124 lab=e0}
 C {devices/lab_pin.sym} 550 1400 0 0 {name=l125 lab=c0_d}
 C {devices/lab_pin.sym} 550 1420 0 0 {name=l126 lab=go}
@@ -223,7 +233,9 @@ C {sky130_stdcells/and2_1.sym} 1280 1400 0 0 {name=x28 VGND=VSS VNB=VSS VPB=VDD 
 C {devices/lab_pin.sym} 1220 1380 0 0 {name=l131 lab=r3}
 C {devices/lab_pin.sym} 1220 1420 0 0 {name=l132 lab=c1x}
 C {devices/lab_pin.sym} 1340 1400 0 1 {name=l133 lab=c1_d}
-C {sky130_stdcells/dfrtp_1.sym} 1600 1400 0 0 {name=x29 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {brs_dff.sym} 1600 1400 0 0 {name=x29}
+C {devices/lab_pin.sym} 1690 1400 0 1 {name=l910 lab=VDD}
+C {devices/lab_pin.sym} 1690 1420 0 1 {name=l911 lab=VSS}
 C {devices/lab_pin.sym} 1510 1380 0 0 {name=l134 lab=e0}
 C {devices/lab_pin.sym} 1510 1400 0 0 {name=l135 lab=c1_d}
 C {devices/lab_pin.sym} 1510 1420 0 0 {name=l136 lab=go}
@@ -240,7 +252,9 @@ C {sky130_stdcells/and2_1.sym} 2560 1400 0 0 {name=x32 VGND=VSS VNB=VSS VPB=VDD 
 C {devices/lab_pin.sym} 2500 1380 0 0 {name=l144 lab=r3}
 C {devices/lab_pin.sym} 2500 1420 0 0 {name=l145 lab=c2x}
 C {devices/lab_pin.sym} 2620 1400 0 1 {name=l146 lab=c2_d}
-C {sky130_stdcells/dfrtp_1.sym} 2880 1400 0 0 {name=x33 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {brs_dff.sym} 2880 1400 0 0 {name=x33}
+C {devices/lab_pin.sym} 2970 1400 0 1 {name=l912 lab=VDD}
+C {devices/lab_pin.sym} 2970 1420 0 1 {name=l913 lab=VSS}
 C {devices/lab_pin.sym} 2790 1380 0 0 {name=l147 lab=e0}
 C {devices/lab_pin.sym} 2790 1400 0 0 {name=l148 lab=c2_d}
 C {devices/lab_pin.sym} 2790 1420 0 0 {name=l149 lab=go}
@@ -258,7 +272,9 @@ C {sky130_stdcells/and2_1.sym} 640 1600 0 0 {name=x36 VGND=VSS VNB=VSS VPB=VDD V
 C {devices/lab_pin.sym} 580 1580 0 0 {name=l158 lab=r3}
 C {devices/lab_pin.sym} 580 1620 0 0 {name=l159 lab=c3x}
 C {devices/lab_pin.sym} 700 1600 0 1 {name=l160 lab=c3_d}
-C {sky130_stdcells/dfrtp_1.sym} 960 1600 0 0 {name=x37 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {brs_dff.sym} 960 1600 0 0 {name=x37}
+C {devices/lab_pin.sym} 1050 1600 0 1 {name=l914 lab=VDD}
+C {devices/lab_pin.sym} 1050 1620 0 1 {name=l915 lab=VSS}
 C {devices/lab_pin.sym} 870 1580 0 0 {name=l161 lab=e0}
 C {devices/lab_pin.sym} 870 1600 0 0 {name=l162 lab=c3_d}
 C {devices/lab_pin.sym} 870 1620 0 0 {name=l163 lab=go}
@@ -281,7 +297,9 @@ C {sky130_stdcells/and2_1.sym} 960 1800 0 0 {name=x41 VGND=VSS VNB=VSS VPB=VDD V
 C {devices/lab_pin.sym} 900 1780 0 0 {name=l175 lab=r2}
 C {devices/lab_pin.sym} 900 1820 0 0 {name=l176 lab=wrap}
 C {devices/lab_pin.sym} 1020 1800 0 1 {name=l177 lab=fr_d}
-C {sky130_stdcells/dfrtp_1.sym} 1280 1800 0 0 {name=x42 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {brs_dff.sym} 1280 1800 0 0 {name=x42}
+C {devices/lab_pin.sym} 1370 1800 0 1 {name=l916 lab=VDD}
+C {devices/lab_pin.sym} 1370 1820 0 1 {name=l917 lab=VSS}
 C {devices/lab_pin.sym} 1190 1780 0 0 {name=l178 lab=e0}
 C {devices/lab_pin.sym} 1190 1800 0 0 {name=l179 lab=fr_d}
 C {devices/lab_pin.sym} 1190 1820 0 0 {name=l180 lab=go}
@@ -335,22 +353,30 @@ C {devices/lab_pin.sym} 1540 2160 0 0 {name=l214 lab=r3}
 C {devices/lab_pin.sym} 1540 2200 0 0 {name=l215 lab=pan}
 C {devices/lab_pin.sym} 1540 2240 0 0 {name=l216 lab=c3n}
 C {devices/lab_pin.sym} 1660 2200 0 1 {name=l217 lab=bn_d}
-C {sky130_stdcells/dfrtp_1.sym} 1920 2200 0 0 {name=x54 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {brs_dff.sym} 1920 2200 0 0 {name=x54}
+C {devices/lab_pin.sym} 2010 2200 0 1 {name=l918 lab=VDD}
+C {devices/lab_pin.sym} 2010 2220 0 1 {name=l919 lab=VSS}
 C {devices/lab_pin.sym} 1830 2180 0 0 {name=l218 lab=e1}
 C {devices/lab_pin.sym} 1830 2200 0 0 {name=l219 lab=ap_d}
 C {devices/lab_pin.sym} 1830 2220 0 0 {name=l220 lab=go}
 C {devices/lab_pin.sym} 2010 2180 0 1 {name=l221 lab=sn_ap}
-C {sky130_stdcells/dfrtp_1.sym} 2240 2200 0 0 {name=x55 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {brs_dff.sym} 2240 2200 0 0 {name=x55}
+C {devices/lab_pin.sym} 2330 2200 0 1 {name=l920 lab=VDD}
+C {devices/lab_pin.sym} 2330 2220 0 1 {name=l921 lab=VSS}
 C {devices/lab_pin.sym} 2150 2180 0 0 {name=l222 lab=e1}
 C {devices/lab_pin.sym} 2150 2200 0 0 {name=l223 lab=an_d}
 C {devices/lab_pin.sym} 2150 2220 0 0 {name=l224 lab=go}
 C {devices/lab_pin.sym} 2330 2180 0 1 {name=l225 lab=sn_an}
-C {sky130_stdcells/dfrtp_1.sym} 2560 2200 0 0 {name=x56 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {brs_dff.sym} 2560 2200 0 0 {name=x56}
+C {devices/lab_pin.sym} 2650 2200 0 1 {name=l922 lab=VDD}
+C {devices/lab_pin.sym} 2650 2220 0 1 {name=l923 lab=VSS}
 C {devices/lab_pin.sym} 2470 2180 0 0 {name=l226 lab=e1}
 C {devices/lab_pin.sym} 2470 2200 0 0 {name=l227 lab=bp_d}
 C {devices/lab_pin.sym} 2470 2220 0 0 {name=l228 lab=go}
 C {devices/lab_pin.sym} 2650 2180 0 1 {name=l229 lab=sn_bp}
-C {sky130_stdcells/dfrtp_1.sym} 2880 2200 0 0 {name=x57 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {brs_dff.sym} 2880 2200 0 0 {name=x57}
+C {devices/lab_pin.sym} 2970 2200 0 1 {name=l924 lab=VDD}
+C {devices/lab_pin.sym} 2970 2220 0 1 {name=l925 lab=VSS}
 C {devices/lab_pin.sym} 2790 2180 0 0 {name=l230 lab=e1}
 C {devices/lab_pin.sym} 2790 2200 0 0 {name=l231 lab=bn_d}
 C {devices/lab_pin.sym} 2790 2220 0 0 {name=l232 lab=go}

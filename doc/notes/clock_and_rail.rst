@@ -11,8 +11,18 @@ by 32 fF MIM capacitors. One delay stage first had an inverter too many, which s
 and handover clocks.
 
 With time steps of 1 ns or more, ngspice let the kit flip-flops change state away from their clock
-edges. The clkgen bench limits the step to 0.5 ns, and every deck that contains brs_clkgen needs
-the same limit.
+edges, and at 0.5 ns a longer deck still skipped counts of the chop counter. The kit's standard-cell
+netlists give their transistors no junction areas, so the latch nodes inside a flip-flop hold only a
+few femtofarads. At a time step of a nanosecond the capacitance no longer holds such a node near its
+last value, and Newton's iteration can settle a closed latch in its other stable state. In one run
+the master latch of a counter bit flipped while its clock was static. Tightening trtol or chgtol,
+Gear integration and a copy of the flip-flop with junction areas did not cure it.
+
+brs_dff replaces every kit flip-flop in brs_clkgen and brs_modulator. It is a master-slave
+flip-flop with transmission gates, a weak keeper of L = 4 um on each latch node, and 32 fF of MIM
+capacitance on the master and slave nodes, so that no keeper can move a node within one time step.
+With it the clock generator counts correctly with free time steps, and its bench takes about 35 s
+for 10.5 us at tt instead of 130 s (development runs of the clkgen deck with a 10 ns print step).
 
 The rail-switch controls first came from combinational logic on the pair and chop state, which
 glitched when both changed on one edge (0.49 ns with both switches off at ss_cold). Next-state
