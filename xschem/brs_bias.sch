@@ -161,84 +161,85 @@ C {devices/capa.sym} 1300 600 0 0 {name=CW3 value=10f}
 C {devices/lab_pin.sym} 1300 570 0 0 {name=l101 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1300 630 0 0 {name=l102 sig_type=std_logic lab=VSS}
 T {wire load estimate} 1330 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1560 600 0 0 {name=RDI0 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1560 600 0 0 {name=RDI0 W=2.85 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1560 570 0 0 {name=l103 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1560 630 0 0 {name=l104 sig_type=std_logic lab=DI1}
 C {devices/lab_pin.sym} 1540 600 0 0 {name=l105 sig_type=std_logic lab=VSS}
-T {vcm_in at 0.65 vdd, the buffer pairs need it, about 4 uA} 1590 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1820 600 0 0 {name=RDI1 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
+T {vcm_in at 0.65 vdd, 20 units of 2.7 kohm, about 33 uA} 1590 645 0 0 0.2 0.2 {}
+T {12 kohm thevenin brings 20.8 pF of plates from vss to within 15 mV in four resets} 1590 665 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1820 600 0 0 {name=RDI1 W=2.85 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1820 570 0 0 {name=l106 sig_type=std_logic lab=DI1}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=l107 sig_type=std_logic lab=DI2}
 C {devices/lab_pin.sym} 1800 600 0 0 {name=l108 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RDI2 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RDI2 W=2.85 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l109 sig_type=std_logic lab=DI2}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l110 sig_type=std_logic lab=DI3}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l111 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 260 800 0 0 {name=RDI3 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 260 800 0 0 {name=RDI3 W=2.85 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 260 770 0 0 {name=l112 sig_type=std_logic lab=DI3}
 C {devices/lab_pin.sym} 260 830 0 0 {name=l113 sig_type=std_logic lab=DI4}
 C {devices/lab_pin.sym} 240 800 0 0 {name=l114 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 520 800 0 0 {name=RDI4 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 520 800 0 0 {name=RDI4 W=2.85 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 520 770 0 0 {name=l115 sig_type=std_logic lab=DI4}
 C {devices/lab_pin.sym} 520 830 0 0 {name=l116 sig_type=std_logic lab=DI5}
 C {devices/lab_pin.sym} 500 800 0 0 {name=l117 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 780 800 0 0 {name=RDI5 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 780 800 0 0 {name=RDI5 W=2.85 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 780 770 0 0 {name=l118 sig_type=std_logic lab=DI5}
 C {devices/lab_pin.sym} 780 830 0 0 {name=l119 sig_type=std_logic lab=DI6}
 C {devices/lab_pin.sym} 760 800 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1040 800 0 0 {name=RDI6 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1040 800 0 0 {name=RDI6 W=2.85 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1040 770 0 0 {name=l121 sig_type=std_logic lab=DI6}
 C {devices/lab_pin.sym} 1040 830 0 0 {name=l122 sig_type=std_logic lab=VCM_IN}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l123 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1300 800 0 0 {name=RDI7 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1300 800 0 0 {name=RDI7 W=2.85 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1300 770 0 0 {name=l124 sig_type=std_logic lab=VCM_IN}
 C {devices/lab_pin.sym} 1300 830 0 0 {name=l125 sig_type=std_logic lab=DI8}
 C {devices/lab_pin.sym} 1280 800 0 0 {name=l126 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1560 800 0 0 {name=RDI8 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1560 800 0 0 {name=RDI8 W=2.85 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1560 770 0 0 {name=l127 sig_type=std_logic lab=DI8}
 C {devices/lab_pin.sym} 1560 830 0 0 {name=l128 sig_type=std_logic lab=DI9}
 C {devices/lab_pin.sym} 1540 800 0 0 {name=l129 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1820 800 0 0 {name=RDI9 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1820 800 0 0 {name=RDI9 W=2.85 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1820 770 0 0 {name=l130 sig_type=std_logic lab=DI9}
 C {devices/lab_pin.sym} 1820 830 0 0 {name=l131 sig_type=std_logic lab=DI10}
 C {devices/lab_pin.sym} 1800 800 0 0 {name=l132 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=RDI10 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=RDI10 W=2.85 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l133 sig_type=std_logic lab=DI10}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l134 sig_type=std_logic lab=DI11}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l135 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 260 1000 0 0 {name=RDI11 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 260 1000 0 0 {name=RDI11 W=2.85 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 260 970 0 0 {name=l136 sig_type=std_logic lab=DI11}
 C {devices/lab_pin.sym} 260 1030 0 0 {name=l137 sig_type=std_logic lab=DI12}
 C {devices/lab_pin.sym} 240 1000 0 0 {name=l138 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 520 1000 0 0 {name=RDI12 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 520 1000 0 0 {name=RDI12 W=2.85 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 520 970 0 0 {name=l139 sig_type=std_logic lab=DI12}
 C {devices/lab_pin.sym} 520 1030 0 0 {name=l140 sig_type=std_logic lab=DI13}
 C {devices/lab_pin.sym} 500 1000 0 0 {name=l141 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 780 1000 0 0 {name=RDI13 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 780 1000 0 0 {name=RDI13 W=2.85 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 780 970 0 0 {name=l142 sig_type=std_logic lab=DI13}
 C {devices/lab_pin.sym} 780 1030 0 0 {name=l143 sig_type=std_logic lab=DI14}
 C {devices/lab_pin.sym} 760 1000 0 0 {name=l144 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1040 1000 0 0 {name=RDI14 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1040 1000 0 0 {name=RDI14 W=2.85 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1040 970 0 0 {name=l145 sig_type=std_logic lab=DI14}
 C {devices/lab_pin.sym} 1040 1030 0 0 {name=l146 sig_type=std_logic lab=DI15}
 C {devices/lab_pin.sym} 1020 1000 0 0 {name=l147 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1300 1000 0 0 {name=RDI15 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1300 1000 0 0 {name=RDI15 W=2.85 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1300 970 0 0 {name=l148 sig_type=std_logic lab=DI15}
 C {devices/lab_pin.sym} 1300 1030 0 0 {name=l149 sig_type=std_logic lab=DI16}
 C {devices/lab_pin.sym} 1280 1000 0 0 {name=l150 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1560 1000 0 0 {name=RDI16 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1560 1000 0 0 {name=RDI16 W=2.85 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1560 970 0 0 {name=l151 sig_type=std_logic lab=DI16}
 C {devices/lab_pin.sym} 1560 1030 0 0 {name=l152 sig_type=std_logic lab=DI17}
 C {devices/lab_pin.sym} 1540 1000 0 0 {name=l153 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1820 1000 0 0 {name=RDI17 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1820 1000 0 0 {name=RDI17 W=2.85 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1820 970 0 0 {name=l154 sig_type=std_logic lab=DI17}
 C {devices/lab_pin.sym} 1820 1030 0 0 {name=l155 sig_type=std_logic lab=DI18}
 C {devices/lab_pin.sym} 1800 1000 0 0 {name=l156 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RDI18 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RDI18 W=2.85 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l157 sig_type=std_logic lab=DI18}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l158 sig_type=std_logic lab=DI19}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l159 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 260 1200 0 0 {name=RDI19 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 260 1200 0 0 {name=RDI19 W=2.85 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 260 1170 0 0 {name=l160 sig_type=std_logic lab=DI19}
 C {devices/lab_pin.sym} 260 1230 0 0 {name=l161 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 1200 0 0 {name=l162 sig_type=std_logic lab=VSS}
@@ -323,10 +324,11 @@ C {sky130_fd_pr/res_high_po.sym} 1300 1600 0 0 {name=RDO19 W=0.35 L=25 mult=1 mo
 C {devices/lab_pin.sym} 1300 1570 0 0 {name=l220 sig_type=std_logic lab=DO19}
 C {devices/lab_pin.sym} 1300 1630 0 0 {name=l221 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1280 1600 0 0 {name=l222 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1600 0 0 {name=CDI W=70 L=70 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1600 0 0 {name=CDI W=100 L=100 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 1570 0 0 {name=l223 sig_type=std_logic lab=VCM_IN}
 C {devices/lab_pin.sym} 1560 1630 0 0 {name=l224 sig_type=std_logic lab=VSS}
-T {decoupling, 10 pF} 1590 1645 0 0 0.2 0.2 {}
+T {decoupling, 20 pF} 1590 1645 0 0 0.2 0.2 {}
+T {holds the reset switch kicks near 5 mV} 1590 1665 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 1600 0 0 {name=CDO W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1570 0 0 {name=l225 sig_type=std_logic lab=VCM_OUT}
 C {devices/lab_pin.sym} 1820 1630 0 0 {name=l226 sig_type=std_logic lab=VSS}

@@ -20,8 +20,12 @@ a structure without a same-edge path from Q to D, rechecked at every corner.
 
 VCM_IN from brs_bias has a Thevenin resistance of about 100 kOhm with 10 pF of decoupling, against
 four 10.4 pF plates that start at VSS. After 7 us the buffer inputs had reached only 0.79 V of
-their 1.17 V, and the buffer's gain stayed near zero below about 0.6 V. A divider of about 10 kOhm
-(about 40 uA) or a follower on VCM_IN is needed.
+their 1.17 V, and the buffer's gain stayed near zero below about 0.6 V. VCM_IN now
+comes from 20 res_high_po units of about 2.7 kOhm (12 kOhm Thevenin, about 33 uA) with 20 pF of MIM
+decoupling. In a development deck with two plates reset through brs_sw_mid every 500 ns, the plates
+come within 21 mV of their final value after four resets at tt, and each reset moves VCM_IN by
+5.5 mV, which recovers before the next. A 4.8 kOhm divider settled within 3 mV at every corner but
+drew 85 uA, more than a common-mode reference needs.
 
 The buffer inputs keep their charge from one pair to the next, so within a chop half the input
 difference converges towards the full sense voltage: 0.64, 0.92 and 0.96 of it in the first three
