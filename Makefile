@@ -4,9 +4,23 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists test check clean
+.PHONY: all netlists chain chain-corners offset startup test check clean
 
-all: netlists rtl
+all: netlists rtl chain
+
+# the typical chain, nearly two hours of one core
+chain: netlists rtl
+	signoff sim benches/long.toml chain --corner tt
+
+# whole-IP runs too long for CI, at every corner
+chain-corners: netlists rtl
+	signoff sim benches/long.toml chain
+
+offset: netlists rtl
+	signoff sim benches/long.toml offset --samples 8
+
+startup: netlists rtl
+	signoff sim benches/long.toml startup --at rail_first=0,1
 
 netlists: $(NETLISTS)
 

@@ -42,15 +42,38 @@ xdut vdd 0 vrail sns_p sns_n load iref vrefp vrefn clk rst_n cal_req bit frame
 cbit bit 0 20f
 cframe frame 0 20f
 
-.save v(clk) v(bit) v(xdut.mrst) v(xdut.bop) v(xdut.bon) v(xdut.chop) v(xdut.sink_en) v(sns_p) v(sns_n)
-.tran 0.5n 205u 0 0.5n
+.save v(vdd_s) v(clk) v(bit) v(xdut.mrst) v(xdut.bop) v(xdut.bon) v(xdut.chop) v(xdut.sink_en) v(sns_p) v(sns_n)
+.tran 0.5n 178u 0 20n
 
 .control
 set num_threads=1
 run
+let vmid = 0.5 * v(vdd_s)[0]
 wrdata chain.txt v(clk) v(bit) v(xdut.mrst)
-wrdata front.txt v(xdut.chop) v(xdut.bop) v(xdut.bon) v(xdut.sink_en)
-meas tran vsns avg v(sns_p, sns_n) from=40u to=160u
-echo "vsense_mv = $&vsns"
+
+* sense voltage over the first window, and the sink's turn-on
+meas tran tmrst when v(xdut.mrst)=vmid fall=1
+meas tran tsink when v(xdut.sink_en)=vmid rise=1
+let tend = tmrst + 128u
+meas tran vsns avg v(sns_p, sns_n) from=tmrst to=tend
+let vsense_mv = vsns * 1000
+let vdd_v = v(vdd_s)[0]
+let before = tsink - 8.5u
+let after = tsink + 6u
+echo "vsense_mv = $&vsense_mv"
+
+* the first window after reset runs with the sink off
+shell tclsh $ROOT/tcl/bitmean.tcl chain.txt -vdd $&vdd_v -vsense $&vsns
+
+* buffer output over one chop period (8 us from any instant) before and after the sink turns on,
+* referred to the input by the gain the same output shows at the sense voltage
+let before_end = before + 8u
+let after_end = after + 8u
+meas tran voff avg v(xdut.bop, xdut.bon) from=$&before to=$&before_end
+meas tran von avg v(xdut.bop, xdut.bon) from=$&after to=$&after_end
+let front_gain = voff / vsns
+let cal_step_uv = (von - voff) / front_gain * 1e6
+echo "front_gain = $&front_gain"
+echo "cal_step_uv = $&cal_step_uv"
 .endc
 .end

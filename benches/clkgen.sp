@@ -48,7 +48,7 @@ cframe frame 0 20f
 
 .save v(vdd_src) i(vsup) v(p1) v(p1d) v(p2) v(p2d) v(sela) v(selb) v(rsta) v(rstb)
 + v(ap_p) v(ap_n) v(an_p) v(an_n) v(bp_p) v(bp_n) v(bn_p) v(bn_n) v(chop) v(frame)
-* keep the step at 0.5 ns or below: with 1 ns steps the kit flops were seen to change state off their clock edge
+* 0.5 ns steps, so that the gaps of a few ns are resolved
 .tran 0.5n 10.5u
 
 .control

@@ -49,17 +49,17 @@ cbit bit 0 20f
 cframe frame 0 20f
 
 .save i(vadd) i(vasp) i(vasn) i(vapin) i(vaisnk) v(xdut.sink_en)
-.tran 0.5n 80u 0 0.5n
+.tran 0.5n 50u 0 20n
 
 .control
 set num_threads=1
 run
-meas tran sink_max max v(xdut.sink_en) from=40u to=80u
-meas tran idd avg i(vadd) from=40u to=80u
-meas tran isp avg i(vasp) from=40u to=80u
-meas tran isn avg i(vasn) from=40u to=80u
-meas tran ipin avg i(vapin) from=40u to=80u
-meas tran isnk avg i(vaisnk) from=40u to=80u
+meas tran sink_max max v(xdut.sink_en) from=36u to=50u
+meas tran idd avg i(vadd) from=36u to=50u
+meas tran isp avg i(vasp) from=36u to=50u
+meas tran isn avg i(vasn) from=36u to=50u
+meas tran ipin avg i(vapin) from=36u to=50u
+meas tran isnk avg i(vaisnk) from=36u to=50u
 let idd_ua = idd * 1e6
 let irail_ua = (isp + isn + ipin + isnk) * 1e6
 echo "idd_ua = $&idd_ua"

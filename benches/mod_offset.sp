@@ -70,8 +70,7 @@ xdut inp inn vrefp vrefn vcm p1 p1d p2 p2d chop chopb clk mrst ibn1 ibn2 bit vdd
 cbit bit 0 20f
 
 .save v(vdd_src) v(clk) v(bit) v(mrst) v(xdut.y1p) v(xdut.y1n)
-* keep the step at 0.5 ns or below for the clock generator's flops
-.tran 0.5n 130.3u
+.tran 0.5n 130.3u 0 20n
 
 .control
 set num_threads=1

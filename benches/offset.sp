@@ -83,7 +83,7 @@ cload_frame frame 0 20f
 cload_rail_ok rail_ok 0 20f
 
 .save v(chop) v(outp) v(outn)
-.tran 0.5n 134u
+.tran 0.5n 134u 0 20n
 
 .control
 set num_threads=1

@@ -86,7 +86,7 @@ cload_frame frame 0 20f
 cload_rail_ok rail_ok 0 20f
 
 .save v(chop) v(outp) v(outn) v(inp) v(inn) v(rail) v(load) v(vcm_in)
-.tran 0.5n 31u
+.tran 0.5n 31u 0 20n
 
 .control
 set num_threads=1

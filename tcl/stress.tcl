@@ -290,6 +290,7 @@ proc stress::script {netlist_path fragment screen} {
     set peaks [dict get $files peaks]
     set lines [list \
         "* stress peaks of [dict size $pairs] node pairs over [llength $devices] 1.8 V devices of [file normalize $netlist_path]" \
+        ".control" \
         "unset wr_vecnames" \
         "echo \"pairs [dict size $pairs]\" > $peaks"]
     # the vectors are removed after each pair, so a pair whose nodes were not saved leaves a
@@ -312,6 +313,7 @@ proc stress::script {netlist_path fragment screen} {
     set chan [open [dict get $files map] w]
     puts $chan [join $map \n]
     close $chan
+    lappend lines ".endc"
     set chan [open $fragment w]
     puts $chan [join $lines \n]
     close $chan

@@ -229,7 +229,7 @@ test stress-5.1 {ngspice runs the fragment and the report reads it} -constraints
     set fragment [file join $scratch e2e.inc]
     measure stress script [case stress_e2e.sp] $fragment
     set deck [file join $scratch e2e_deck.sp]
-    spill $deck "* stress through ngspice\n.include [case stress_e2e.sp]\n.tran 10p 40n\n.control\nrun\n.include $fragment\n.endc\n.end\n"
+    spill $deck "* stress through ngspice\n.include [case stress_e2e.sp]\n.tran 10p 40n\n.control\nrun\nsource $fragment\n.endc\n.end\n"
     exec ngspice -b $deck >& [file join $scratch e2e_deck.log]
     set result [measure stress report $fragment]
     set time [figure $result v18_peak_time_us]

@@ -1,0 +1,64 @@
+whole IP powering up, rails in either order, with the sequencer's own start-up calibration
+.param vsense = 20m
+.param t_rail = {rail_first > 0.5 ? 1u : 13u}
+.param t_core = {rail_first > 0.5 ? 13u : 1u}
+
+.include $ROOT/build/rtl/seq_path_w8.spice
+.include $ROOT/spice/brs_seq_cosim.spice
+.include $ROOT/spice/brs_core.sp
+.include $ROOT/spice/brs_modulator.sp
+.include $ROOT/spice/bafrailsense.sp
+
+* 10 us ramps, each supply held at 0 V by its own source until it starts
+vdd vdd_s 0 pwl(0 0 {t_core} 0 {t_core + 10u} {vdd})
+rdd vdd_s vdd 1
+vrail rail_s 0 pwl(0 0 {t_rail} 0 {t_rail + 10u} {vrail})
+rrail rail_s vrail 0.05
+
+* shunt, kelvin lines, and a load that draws its current as the rail comes up
+rsh vrail load 10m tc1=3.9e-3
+lsh load load_l 0.5n
+rsp vrail sns_p 20m
+rsn load sns_n 20m
+bload load_l 0 i = {vsense} / (10m * (1 + 3.9e-3 * (temper - 25))) * min(max(v(vrail) / {vrail}, 0), 1)
+
+* references, the ADC reference from the bench
+iref vdd iref 10u
+rref vdd iref 100meg
+vrefp refp_s 0 1.40
+rrefp refp_s vrefp 10
+vrefn refn_s 0 0.40
+rrefn refn_s vrefn 10
+
+* clock and reset through kit drivers on VDD, reset released with VDD
+vclk clkb_s 0 pulse({vdd} 0 0 2n 2n 248n 500n)
+rclk clkb_s clkb 50
+xclkdrv clkb 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+vrst rst_s 0 {vdd}
+rrst rst_s rst_in 50
+xrstdrv rst_in 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+vreq cal_req 0 0
+
+xdut vdd 0 vrail sns_p sns_n load iref vrefp vrefn clk rst_n cal_req bit frame
++ gain_valid read_valid cal_busy bafrailsense
+cbit bit 0 20f
+cframe frame 0 20f
+
+* every node is kept for the stress pass
+.tran 0.5n 140u 0 20n
+
+.control
+set num_threads=1
+run
+let vdd_v = v(vdd)[length(v(vdd)) - 1]
+meas tran vsns avg v(sns_p, sns_n) from=100u to=140u
+let ideal = 0.5 + vsns / 144m
+wrdata startup.txt v(vdd) v(vrail) v(clk) v(bit) v(frame)
+shell tclsh $ROOT/tcl/tvalid.tcl startup.txt -vdd $&vdd_v -ideal $&ideal
+
+* stress on every 1.8 V device, from the netlist of this run
+shell tclsh $ROOT/tcl/stress.tcl script run.sp stress.inc
+source stress.inc
+shell tclsh $ROOT/tcl/stress.tcl report stress.inc
+.endc
+.end

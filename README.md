@@ -25,17 +25,38 @@ VRAIL --+--[ Rsh 10 mOhm ]--+--> load
   brs_seq (windows, SINK_EN, MRST, GAIN, READ)
 ```
 
+## Host arithmetic
+
+The sequencer counts ones over windows of 2^17 cycles. GAIN is the accumulated running count with
+the sink on minus that with it off, divided by 2^8, so it carries 8 fraction bits, and READ is the
+plain count of the last reading window. The host computes the load current as
+
+    I = 20 mA x 2^8 x (READ - 2^16) / GAIN
+
+and uses READ and GAIN only while GAIN_VALID and READ_VALID are both high. The trace resistance,
+its drift, the buffer gain and the ADC reference cancel in the ratio.
+
+## Results
+
+Whole-IP figures, schematic transistors, from the runs named in the last column.
+
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| idle_core, typical VDD current with the sink off | 800 uA | 560 uA | idle bench at tt, averaged over 40 to 80 us of a development run of 80 us |
+| idle_rail, typical rail current with the sink off | 50 uA | 3.7 uA | same run |
+| offset, input-referred, untrimmed | 25 uV | 8.65 uV at tt without mismatch, referred by 8.36 | offset bench, one development run at tt without mismatch |
+
 ## Status
 
-Every leaf cell exists as an xschem schematic and works at typical on its own bench, and most
-leaf rows hold at all three corners. The levels above are written as SPICE (spice/brs_core.sp,
-spice/brs_modulator.sp, spice/bafrailsense.sp) and the calibration sequencer as SystemVerilog
-(rtl/brs_seq.sv), which runs inside ngspice through d_cosim with Icarus. No whole-chain transient
-has completed yet: the clock generator needs time steps of 0.5 ns or less, so a 256-cycle run of
-the modulator or the front end takes over an hour a corner, and the chain, offset, idle,
-modulator and mod_offset decks are not in the sign-off configuration. The rows that wait for them,
-and the faults found on the way (a race in the chop counter, a slow VCM_IN, a front-end gain of
-about 9.5 rather than 8.36), are listed in signoff/pending.
+Every block exists at transistor level: the leaf cells as xschem schematics, the levels above as
+SPICE (spice/brs_core.sp, spice/brs_modulator.sp, spice/bafrailsense.sp), and the calibration
+sequencer as SystemVerilog (rtl/brs_seq.sv), which runs inside ngspice through d_cosim with Icarus
+and drives the analog through kit buffers. The whole IP converts the shunt voltage in the chain
+and idle benches. The whole-IP transients are slow: with about 1400 transistors, 660 of them in
+the clock generator, ngspice needs 30 to 50 s per simulated microsecond when the machine is loaded,
+so a 256-cycle chain run takes about two hours a corner. The chain, offset and startup benches are
+therefore make targets (benches/long.toml) and not part of CI, and their rows stay in
+signoff/pending with the figures of their last runs.
 
 ## Leaf cells
 
@@ -52,7 +73,7 @@ column gives the worst over tt, ss_cold and ff_hot from `signoff run`, where a r
 | brs_ota | two-stage Miller OTA with CMFB, both integrators | pm_ota | 71.9 / 74.6 deg, 75.1 dB, 20.1 MHz, 109 uA; second integrator at 7 uA bias 81.7 / 75.7 deg | 65.2 / 60.0 deg, 14.2 MHz at ff_hot |
 | brs_chop, brs_sw_mid, brs_sw_cs, brs_sw_hold | first-integrator chopper, low-threshold transmission gates, plate hold | switch | settling 10.1 ns over 0.4 to 1.4 V, hold 84 uA at 0.1 V | 13.0 ns at ss_cold |
 | brs_sarm, brs_dac | StrongARM with NOR latch, reference switches | sarm | 0.61 ns decision for 1 mV | 1.08 ns at ss_cold |
-| brs_clkgen | non-overlapping phases, pair select, rail controls, CHOP, FRAME | clkgen | 3.3 / 3.6 ns non-overlap, 2.2 ns break-before-make, 8.000 us CHOP and FRAME | 1.8 ns at ff_hot |
+| brs_clkgen, brs_dff | non-overlapping phases, pair select, rail controls, CHOP, FRAME; flip-flop with loaded latch nodes | clkgen | 3.3 / 3.5 ns non-overlap, 2.6 ns break-before-make, 8.001 us CHOP and 8.000 us FRAME | 1.9 ns non-overlap at ff_hot |
 | brs_railok | rail detector with hysteresis, RAIL_OK on VDD | railok | trips 2.20 to 2.25 V rising, 1.92 to 1.97 V falling, 8 samples | 1.72 to 2.47 V |
 | brs_lshift, brs_lshift_on, brs_railsw | rail-referenced level shifters and gate drivers, rail switch | railsw | plate settles in 54 to 62 ns, switches come up in their power-up state | 66 ns |
 | brs_seq (SystemVerilog, d_cosim) | windows, GAIN from accumulated running counts, READ, RAIL_OK handling | seq_smoke | READ 24 and GAIN 4288 for 3/8 and 5/8 bit patterns, both flags cleared when RAIL_OK falls in a reading window | logic, tt only |
@@ -80,14 +101,21 @@ sits inside the cell. The OTA's loop is broken at its inputs by voltage and curr
 | railsw | 10 s |
 | seq_smoke | 39 s |
 
-The whole of .ci/run, with the tcltest suites and `signoff run`, took 3 min 56 s on 8 cores. The clock generator must be simulated with time
-steps of 0.5 ns or less, or the kit flip-flops change state away from their clock edges.
+| Whole-IP bench | Time at tt |
+|---|---|
+| idle (50 us) | about 40 minutes with the machine loaded |
+| chain (178 us, make chain) | about two hours |
+| offset (134 us a sample, make offset) | 23 minutes |
+| startup (140 us, make startup) | about two hours |
+
+The whole of .ci/run took CI_TIME on 8 cores.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every xschem leaf into build/xschem and compiles the sequencer for Icarus |
+| `make` | netlists every xschem leaf into build/xschem, compiles the sequencer for Icarus and runs the chain bench at tt, printing its figures |
+| `make offset`, `make startup` | whole-IP runs too long for CI, at every corner (benches/long.toml) |
 | `make test` | runs the tcltest suites of the Tcl helpers in tcl/ |
 | `make check` | builds, runs the tcltest suites and `signoff run` on every configuration in signoff/ |
 
