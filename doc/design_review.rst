@@ -10,25 +10,25 @@ Id   Severity Failing case                                                     F
 ==== ======== ================================================================ ====================================================== ===================================================
 R1   high     4 A at 125 C plus the 20 mA step is 55.9 mV, past 50 mV          modulator converts +-72 mV, stable to 60 mV             chain_high at every corner; not built
 R2   high     unchopped first-integrator offset, about 0.15 mV at the input    replaced by R15 (no zero window)                       see R15
-R3   high     clock edges at 1.98 V exceed the stress limit for picoseconds    stress counted over 1 ns, raw peak printed             startup at ff_hot, both orders; not built
+R3   high     clock edges at 1.98 V exceed the stress limit for picoseconds    stress counted over 1 ns, raw peak printed             startup, both orders; deck built, outside CI
 R4   high     one-stage 2000:1 sink loads IREF with nanofarads                 replaced by R14; IREF now carries 20 pF and two gates  bias_startup at every corner; built, met
-R5   high     rail ramp charge drives VCM_IN to the junction clamp             plates held at VSS while reset and 32 cycles after     startup at ff_hot, VDD first; not built
+R5   high     rail ramp charge drives VCM_IN to the junction clamp             plates held at VSS while reset and 32 cycles after     startup, VDD first; deck built, outside CI
 R6   medium   a 2.7 V rail trip misses a 3.0 V rail at -40 C                   trips near 2.2 V and 1.9 V                             railok, 8 samples, every corner; built, met
 R7   high     1.8 V transmission gates do not conduct near 0.9 V at ss_cold    native or low-threshold switches                       switch bench at ss_cold; built, met
 R8   medium   error budget per temperature exceeded 2 %                        per-temperature budget, accumulated GAIN               model at -40 C with swept loads; not built
 R9   medium   5 pF plates and 30 nV/rtHz give 0.18 % on GAIN                   10 pF plates, buffer below 20 nV/rtHz                  pm_buffer .noise; built, met at 18.5 nV/rtHz
 R10  medium   buffer raw offset square wave exceeds the stable range           raw offset below 0.33 mV at 1 sigma                    pm_buffer with 8 samples; built, met at 0.29 mV
-R11  high     whole-IP runs with a synthesised sequencer exceed CI time        d_cosim in transients, timed benches                   timed CI run; bench times in the README
+R11  high     whole-IP runs with a synthesised sequencer exceed CI time        d_cosim in transients, timed benches                   times in the README; whole-IP runs outside CI
 R12  medium   RAIL_OK dip in the sink-on window still gives a valid GAIN       RAIL_OK falling aborts a calibration                   sequencer bench; not built
-R13  high     a zero window at start-up held BIT at 0.50 for 65 ms at 20 mV    no zero window; t_valid on the shunt voltage           startup with the real sequencer; not built
+R13  high     a zero window at start-up held BIT at 0.50 for 65 ms at 20 mV    no zero window; t_valid on the shunt voltage           startup with brs_seq; deck built, outside CI
 R14  high     a sink 0.95 % off passes its row and reads 2.3 % off             resistor-ratio sink held by an amplifier, 0.3 % row    sink_ratio, 16 samples, every corner; built, met
 R15  high     first-integrator flicker noise differs between the two windows   first OTA chopped inside its integrator                mod_offset and pm_ota .noise; not built
 R16  high     no transistor run above 20 mV, compression at 56 mV unseen       chain_high at 60 mV, model takes two transfer points   chain_high; not built
 R17  high     losing the rail with both flags high leaves a frozen reading     RAIL_OK falling clears both flags, recalibrates        sequencer bench cases; not built
 R18  high     first-cut sink gave 15.07 mA at a 3.0 V rail                     regulated resistor-ratio sink, gate drive from rail    sink at both rails; built, met
-R19  high     1.0 V on Rs with bodies at VSS leaves the sink short at ss_cold  0.5 V on Rs, bodies on their own sources              sink at ss_cold and 3.0 V with gate voltages; met
+R19  high     1.0 V on Rs with bodies at VSS leaves the sink short at ss_cold  0.5 V on Rs, bodies on their own sources               sink at ss_cold and 3.0 V with gate voltages; met
 R20  high     cascode substrate current, 1.4 to 1.7 % at 5.5 V, bypasses Rs    bodies on sources return it through Rs                 sink at 5.5 V printing isub_ua; built, met
-R21  high     a plain count difference errs by 2 counts in GAIN               accumulated running count, 8 fraction bits             sequencer bench with a known bitstream; not built
+R21  high     a plain count difference errs by 2 counts in GAIN                accumulated running count, 8 fraction bits             sequencer bench with a known bitstream; not built
 R22  medium   three chopped residues and the modulator input add to 17 uV      5.8 uV a residue, 5 uV at the modulator input          mod_offset with 8 samples; not built
 ==== ======== ================================================================ ====================================================== ===================================================
 

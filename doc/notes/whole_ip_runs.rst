@@ -1,0 +1,22 @@
+Whole-IP runs
+=============
+
+With brs_dff in place the clock generator runs with free time steps, and the modulator with
+brs_clkgen phases converts correctly. Its bench (development runs of benches/modulator.sp with a
+20 ns step limit at tt) gave 164 ones of 256 at 20 mV, against 163.56 ideal (+0.55 % FS), and 235
+at 60 mV, against 234.67 (+0.38 % FS). The input-branch shortfall of 2.9 % and 6.4 % seen earlier
+with ideal pulse phases did not appear. The pulse-phase deck was not rerun, so its cause is not
+known. At 60 mV the second integrator reached 0.001 V and 1.80 V, far outside the 0.45 to 1.35 V
+that its capacitors were sized for, which the chain_high run must still examine.
+
+The whole IP remains slow to simulate. A 10 us profile of the idle bench at tt counted 5144
+accepted and 2217 rejected time points and 47239 Newton iterations (15000 of them in the operating
+point), and took 451 s with seven other runs on the machine. Most of the load time goes into the
+1400 transistors, 663 of them in brs_clkgen and 437 in brs_modulator. The idle bench (80 us) took
+66 minutes and a 200 us chain run about two and a half hours, both with the machine loaded. The
+chain, offset and startup benches are therefore make targets in benches/long.toml, and only the
+idle bench, cut to 50 us, runs in CI.
+
+The startup deck needs the stress fragment for the netlist that signoff writes, which exists only
+once ngspice runs. The deck generates it with a shell command after the transient and reads it with
+`source`, which loads the fragment as a control script while the transient's vectors stay current.
