@@ -20,3 +20,13 @@ idle bench, cut to 50 us, runs in CI.
 The startup deck needs the stress fragment for the netlist that signoff writes, which exists only
 once ngspice runs. The deck generates it with a shell command after the transient and reads it with
 `source`, which loads the fragment as a control script while the transient's vectors stay current.
+
+The first completed whole-IP runs found two faults, both still open. In the startup bench at tt
+with the rail first, the stress pass found 5.13 V from drain to body of M3 in brs_railok, a
+pfet_01v8 in the rail divider whose body sits on VDD, at 18.8 us, while VDD was still off. The
+divider needs devices rated for the rail, or a body that follows the rail. In the same run the
+64-cycle means of the bitstream stayed near 0.52 at 20 mV, against 0.639, so t_valid was never
+reached. The sampler deck at tt then showed why: the buffer inputs carry only 0.33 of the sense
+voltage and the buffer output 3.30 times it, where earlier runs with the kit flip-flops and the
+weak VCM_IN saw 0.64 to 0.96 at the inputs. The clkgen bench keeps 6.6 ns between the select and
+reset controls of a pair, so they do not overlap, and the cause is not found yet.

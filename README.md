@@ -45,6 +45,9 @@ Whole-IP figures, schematic transistors, from the runs named in the last column.
 | idle_core, typical VDD current with the sink off | 800 uA | 560 uA | idle bench at tt, averaged over 40 to 80 us of a development run of 80 us |
 | idle_rail, typical rail current with the sink off | 50 uA | 3.7 uA | same run |
 | offset, input-referred, untrimmed | 25 uV | 8.65 uV at tt without mismatch, referred by 8.36 | offset bench, one development run at tt without mismatch |
+| front-end gain, sense input to buffer output | about 9.5 planned | 3.30 (0.33 at the buffer inputs), not met | sampler deck, development run at tt |
+| startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 5.13 V, drain to body of brs_railok M3, rail first, not met | startup bench, development run at tt, rail first |
+| startup_valid, time to a valid bitstream | 50 us | not reached by 140 us (64-cycle means near 0.52 against 0.639) | same run |
 
 ## Status
 
@@ -57,6 +60,11 @@ the clock generator, ngspice needs 30 to 50 s per simulated microsecond when the
 so a 256-cycle chain run takes about two hours a corner. The chain, offset and startup benches are
 therefore make targets (benches/long.toml) and not part of CI, and their rows stay in
 signoff/pending with the figures of their last runs.
+
+The assembled IP does not yet convert correctly. The front end passes only 0.33 of the sense
+voltage to the buffer inputs, so at 20 mV the bitstream mean sits near 0.52 instead of 0.639, and
+the rail detector's divider puts 5.1 V across a 1.8 V PMOS while VDD is off. Both are open in
+signoff/pending.
 
 ## Leaf cells
 
