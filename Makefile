@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 all: netlists rtl chain
 
-# the typical chain, nearly two hours of one core
+# the typical chain, over two and a half hours of one core
 chain: netlists rtl
 	signoff sim benches/long.toml chain --corner tt
 

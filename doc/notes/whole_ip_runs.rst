@@ -13,7 +13,8 @@ The whole IP remains slow to simulate. A 10 us profile of the idle bench at tt c
 accepted and 2217 rejected time points and 47239 Newton iterations (15000 of them in the operating
 point), and took 451 s with seven other runs on the machine. Most of the load time goes into the
 1400 transistors, 663 of them in brs_clkgen and 437 in brs_modulator. The idle bench (80 us) took
-66 minutes and a 200 us chain run about two and a half hours, both with the machine loaded. The
+66 minutes, and four 200 us chain runs did not finish within their 150-minute limit, all with the
+machine loaded. The
 chain, offset and startup benches are therefore make targets in benches/long.toml, and only the
 idle bench, cut to 50 us, runs in CI.
 

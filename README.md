@@ -42,8 +42,8 @@ Whole-IP figures, schematic transistors, from the runs named in the last column.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| idle_core, typical VDD current with the sink off | 800 uA | 560 uA | idle bench at tt, averaged over 40 to 80 us of a development run of 80 us |
-| idle_rail, typical rail current with the sink off | 50 uA | 3.7 uA | same run |
+| idle_core, typical VDD current with the sink off | 800 uA | 560.4 uA | idle bench at tt in CI (`signoff run`), averaged over 36 to 50 us |
+| idle_rail, typical rail current with the sink off | 50 uA | 3.77 uA | same run |
 | offset, input-referred, untrimmed | 25 uV | 8.65 uV at tt without mismatch, referred by 8.36 | offset bench, one development run at tt without mismatch |
 | front-end gain, sense input to buffer output | about 9.5 planned | 3.30 (0.33 at the buffer inputs), not met | sampler deck, development run at tt |
 | startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 5.13 V, drain to body of brs_railok M3, rail first, not met | startup bench, development run at tt, rail first |
@@ -54,10 +54,10 @@ Whole-IP figures, schematic transistors, from the runs named in the last column.
 Every block exists at transistor level: the leaf cells as xschem schematics, the levels above as
 SPICE (spice/brs_core.sp, spice/brs_modulator.sp, spice/bafrailsense.sp), and the calibration
 sequencer as SystemVerilog (rtl/brs_seq.sv), which runs inside ngspice through d_cosim with Icarus
-and drives the analog through kit buffers. The whole IP converts the shunt voltage in the chain
-and idle benches. The whole-IP transients are slow: with about 1400 transistors, 660 of them in
+and drives the analog through kit buffers. The whole IP is assembled and runs in the idle and startup
+decks, and no run of the chain deck has completed yet. The whole-IP transients are slow: with about 1400 transistors, 660 of them in
 the clock generator, ngspice needs 30 to 50 s per simulated microsecond when the machine is loaded,
-so a 256-cycle chain run takes about two hours a corner. The chain, offset and startup benches are
+so a 256-cycle chain run takes over two and a half hours a corner. The chain, offset and startup benches are
 therefore make targets (benches/long.toml) and not part of CI, and their rows stay in
 signoff/pending with the figures of their last runs.
 
@@ -111,10 +111,10 @@ sits inside the cell. The OTA's loop is broken at its inputs by voltage and curr
 
 | Whole-IP bench | Time at tt |
 |---|---|
-| idle (50 us) | about 40 minutes with the machine loaded |
-| chain (178 us, make chain) | about two hours |
+| idle (50 us, in CI) | 33 minutes in CI |
+| chain (178 us, make chain) | not measured; runs of 200 us did not finish in 150 minutes with the machine loaded |
 | offset (134 us a sample, make offset) | 23 minutes |
-| startup (140 us, make startup) | about two hours |
+| startup (140 us, make startup) | 114 minutes with the machine loaded |
 
 The whole of .ci/run took CI_TIME on 8 cores.
 
