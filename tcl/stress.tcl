@@ -19,23 +19,13 @@ proc stress::wave_file {files index} {
     format [dict get $files wave] $index
 }
 
-proc stress::slurp {path} {
-    if {![file isfile $path]} {
-        error "no such file: $path"
-    }
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
-    return $text
-}
-
 # netlist reading
 
 # logical lines of one file as {path number text}, continuations joined, comments dropped
 proc stress::logical_lines {path} {
     set result {}
     set number 0
-    foreach raw [split [stress::slurp $path] \n] {
+    foreach raw [split [wrdata::slurp $path] \n] {
         incr number
         regsub {;.*$} $raw {} line
         regsub {\s\$.*$} $line {} line
@@ -327,7 +317,7 @@ proc stress::read_map {path} {
     set pairs [dict create]
     set devices {}
     set number 0
-    foreach line [split [stress::slurp $path] \n] {
+    foreach line [split [wrdata::slurp $path] \n] {
         incr number
         if {[string trim $line] eq ""} {
             continue
@@ -369,7 +359,7 @@ proc stress::read_map {path} {
 
 # peak and time of every pair, by index
 proc stress::read_peaks {path count} {
-    set lines [split [string trim [stress::slurp $path]] \n]
+    set lines [split [string trim [wrdata::slurp $path]] \n]
     if {[lindex $lines 0] ne "pairs $count"} {
         error "$path: first line is not 'pairs $count'"
     }

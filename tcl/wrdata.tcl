@@ -1,13 +1,18 @@
 namespace eval wrdata {}
 
-# read an ngspice wrdata file, one time and value pair a vector on every line
-proc wrdata::load {path} {
+proc wrdata::slurp {path} {
     if {![file isfile $path]} {
         error "no such file: $path"
     }
     set chan [open $path r]
     set text [read $chan]
     close $chan
+    return $text
+}
+
+# read an ngspice wrdata file, one time and value pair a vector on every line
+proc wrdata::load {path} {
+    set text [wrdata::slurp $path]
 
     set width -1
     set number 0

@@ -2,7 +2,7 @@ Whole-IP runs
 =============
 
 With brs_dff in place the clock generator runs with free time steps, and the modulator with
-brs_clkgen phases converts correctly. Its bench (development runs of benches/modulator.sp with a
+brs_clkgen phases converts correctly. Its bench (development runs of benches/modulator.sp, schematic, with a
 20 ns step limit at tt) gave 164 ones of 256 at 20 mV, against 163.56 ideal (+0.55 % FS), and 235
 at 60 mV, against 234.67 (+0.38 % FS). The input-branch shortfall of 2.9 % and 6.4 % seen earlier
 with ideal pulse phases did not appear. The pulse-phase deck was not rerun, so its cause is not
@@ -31,3 +31,9 @@ reached. The sampler deck at tt then showed why: the buffer inputs carry only 0.
 voltage and the buffer output 3.30 times it, where earlier runs with the kit flip-flops and the
 weak VCM_IN saw 0.64 to 0.96 at the inputs. The clkgen bench keeps 6.6 ns between the select and
 reset controls of a pair, so they do not overlap, and the cause is not found yet.
+
+The startup deck's first run lost its sense-voltage measure, because ngspice read
+`v(sns_p, sns_n)` with a space after the comma as two tokens and the meas failed, which left the
+ideal mean and t_valid without a value. The chain and startup decks now write `v(sns_p,sns_n)`.
+The t_valid figure above comes from running tcl/tvalid.tcl by hand on that run's startup.txt with
+the ideal mean of 0.639 at 20 mV.
