@@ -81,7 +81,7 @@ column gives the worst over tt, ss_cold and ff_hot from `signoff run`, where a r
 | brs_ota | two-stage Miller OTA with CMFB, both integrators | pm_ota | 71.9 / 74.6 deg, 75.1 dB, 20.1 MHz, 109 uA; second integrator at 7 uA bias 81.7 / 75.7 deg | 65.2 / 60.0 deg, 14.2 MHz at ff_hot |
 | brs_chop, brs_sw_mid, brs_sw_cs, brs_sw_hold | first-integrator chopper, low-threshold transmission gates, plate hold | switch | settling 10.1 ns over 0.4 to 1.4 V, hold 84 uA at 0.1 V | 13.0 ns at ss_cold |
 | brs_sarm, brs_dac | StrongARM with NOR latch, reference switches | sarm | 0.61 ns decision for 1 mV | 1.08 ns at ss_cold |
-| brs_clkgen, brs_dff | non-overlapping phases, pair select, rail controls, CHOP, FRAME; flip-flop with loaded latch nodes | clkgen | 3.3 / 3.5 ns non-overlap, 2.6 ns break-before-make, 8.001 us CHOP and 8.000 us FRAME | 1.9 ns non-overlap at ff_hot |
+| brs_clkgen, brs_dff | non-overlapping phases, pair select, rail controls, CHOP, FRAME; flip-flop with loaded latch nodes | clkgen | 3.3 / 3.5 ns non-overlap, 2.6 ns break-before-make, 8.001 us CHOP and 8.000 us FRAME | 1.9 ns non-overlap and break-before-make at ff_hot |
 | brs_railok | rail detector with hysteresis, RAIL_OK on VDD | railok | trips 2.20 to 2.25 V rising, 1.92 to 1.97 V falling, 8 samples | 1.72 to 2.47 V |
 | brs_lshift, brs_lshift_on, brs_railsw | rail-referenced level shifters and gate drivers, rail switch | railsw | plate settles in 54 to 62 ns, switches come up in their power-up state | 66 ns |
 | brs_seq (SystemVerilog, d_cosim) | windows, GAIN from accumulated running counts, READ, RAIL_OK handling | seq_smoke | READ 24 and GAIN 4288 for 3/8 and 5/8 bit patterns, both flags cleared when RAIL_OK falls in a reading window | logic, tt only |
