@@ -139,6 +139,27 @@ foreach pair off1 off2 off3
   end
 end
 
+* plate states in phi1, when nothing may move
+* the selected pair has one rail plate on SNS_N, AN or BN while CHOP is low and AP or BP while it is high,
+* the other plate on SNS_P, and the pair in reset has both on SNS_P; errors are integrated over phi1
+* up to 10 us, before RUN drops at 10.1 us
+let chp = v(chop) gt vmid
+let sa = v(sela) gt vmid
+let sb = v(selb) gt vmid
+let p1hi = v(p1) gt vmid
+let want_ap = sa * chp
+let want_an = sa * (1 - chp)
+let want_bp = sb * chp
+let want_bn = sb * (1 - chp)
+let perr = abs((v(ap_n) gt vmid) - want_ap) + abs((v(ap_p) gt vmid) - 1 + want_ap)
+let perr = perr + abs((v(an_n) gt vmid) - want_an) + abs((v(an_p) gt vmid) - 1 + want_an)
+let perr = perr + abs((v(bp_n) gt vmid) - want_bp) + abs((v(bp_p) gt vmid) - 1 + want_bp)
+let perr = perr + abs((v(bn_n) gt vmid) - want_bn) + abs((v(bn_p) gt vmid) - 1 + want_bn)
+let perr_p1 = perr * p1hi
+let sel_p1 = (sa + sb) * p1hi
+meas tran perr_int integ perr_p1 from=0 to=10u
+meas tran sel_int integ sel_p1 from=0 to=10u
+
 * chop and frame
 * the first chop period starts with the first frame and the second with the first falling CHOP edge
 meas tran tch1 when v(chop)=vmid rise=1
@@ -163,6 +184,8 @@ let frame_period_us = (tfr2 - tfr1) * 1e6
 let frame_width_ns = (tfr1f - tfr1) * 1e9
 let reset_cycles = (tsel1 - trst1) / tcyc
 let idd_ua = abs(iavg) * 1e6
+let plate_err_ns = perr_int * 1e9
+let plate_checked_us = sel_int * 1e6
 let hold_max_v = hold_p
 if hold_n gt hold_max_v
   let hold_max_v = hold_n
@@ -180,6 +203,8 @@ echo "frame_period_us = $&frame_period_us"
 echo "frame_width_ns = $&frame_width_ns"
 echo "reset_cycles = $&reset_cycles"
 echo "idd_ua = $&idd_ua"
+echo "plate_err_ns = $&plate_err_ns"
+echo "plate_checked_us = $&plate_checked_us"
 echo "hold_max_v = $&hold_max_v"
 .endc
 .end

@@ -35,3 +35,14 @@ R22  medium   three chopped residues and the modulator input add to 17 uV      5
 The sink bench prints the substrate current of both 5 V devices. It is largest at ss_cold with a
 5.5 V rail, 112 to 132 uA over 16 samples (0.6 % of ISNK), and ISNK there still reads 19.999 to
 20.043 mA (`signoff sim` of the sink bench, schematic), so the current returns through Rs.
+
+Findings from the project's own runs
+------------------------------------
+
+==== ======== ================================================================ ====================================================== ===================================================
+Id   Severity Failing case                                                     Fix                                                    Run, and whether it exists
+==== ======== ================================================================ ====================================================== ===================================================
+P1   high     rail-plate flip-flops raced the pair state, pair B never sampled plate states decoded from the next state, registered   clkgen_plates at every corner, and a planted fault
+              and the front end passed 0.33 of the sense voltage               on the state's own clock                               inverting the plate CHOP decode; built, met
+P2   high     5.13 V drain to body on a 1.8 V PMOS of brs_railok, rail first   not found yet                                          startup, rail first; deck built, outside CI
+==== ======== ================================================================ ====================================================== ===================================================

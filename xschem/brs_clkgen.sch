@@ -328,56 +328,56 @@ C {devices/lab_pin.sym} 1220 1960 0 0 {name=l196 lab=r1}
 C {devices/lab_pin.sym} 1220 2000 0 0 {name=l197 lab=pbn}
 C {devices/lab_pin.sym} 1220 2040 0 0 {name=l198 lab=steady}
 C {devices/lab_pin.sym} 1340 2000 0 1 {name=l199 lab=RSTB}
-T {rail plates on SNS_N, registered 1.5 ns after the state so that they never glitch} 0 2140 0 0 0.25 0.25 {}
-C {sky130_stdcells/clkbuf_1.sym} 0 2200 0 0 {name=x48 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -40 2200 0 0 {name=l200 lab=p2df}
-C {devices/lab_pin.sym} 40 2200 0 1 {name=l201 lab=e1}
+T {rail plates on SNS_N, decoded from the next state and registered on the state's own edge, so that they never glitch or race it} 0 2140 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_1.sym} 0 2200 0 0 {name=x48 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -40 2200 0 0 {name=l200 lab=pa_d}
+C {devices/lab_pin.sym} 40 2200 0 1 {name=l201 lab=pa_dn}
 C {sky130_stdcells/inv_1.sym} 320 2200 0 0 {name=x49 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 280 2200 0 0 {name=l202 lab=c3}
-C {devices/lab_pin.sym} 360 2200 0 1 {name=l203 lab=c3n}
+C {devices/lab_pin.sym} 280 2200 0 0 {name=l202 lab=c3_d}
+C {devices/lab_pin.sym} 360 2200 0 1 {name=l203 lab=c3_dn}
 C {sky130_stdcells/and2_1.sym} 640 2200 0 0 {name=x50 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 580 2180 0 0 {name=l204 lab=pa}
-C {devices/lab_pin.sym} 580 2220 0 0 {name=l205 lab=c3}
+C {devices/lab_pin.sym} 580 2180 0 0 {name=l204 lab=pa_d}
+C {devices/lab_pin.sym} 580 2220 0 0 {name=l205 lab=c3_d}
 C {devices/lab_pin.sym} 700 2200 0 1 {name=l206 lab=ap_d}
 C {sky130_stdcells/and2_1.sym} 960 2200 0 0 {name=x51 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 900 2180 0 0 {name=l207 lab=pa}
-C {devices/lab_pin.sym} 900 2220 0 0 {name=l208 lab=c3n}
+C {devices/lab_pin.sym} 900 2180 0 0 {name=l207 lab=pa_d}
+C {devices/lab_pin.sym} 900 2220 0 0 {name=l208 lab=c3_dn}
 C {devices/lab_pin.sym} 1020 2200 0 1 {name=l209 lab=an_d}
 C {sky130_stdcells/and3_1.sym} 1280 2200 0 0 {name=x52 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1220 2160 0 0 {name=l210 lab=r3}
-C {devices/lab_pin.sym} 1220 2200 0 0 {name=l211 lab=pan}
-C {devices/lab_pin.sym} 1220 2240 0 0 {name=l212 lab=c3}
+C {devices/lab_pin.sym} 1220 2160 0 0 {name=l210 lab=r2}
+C {devices/lab_pin.sym} 1220 2200 0 0 {name=l211 lab=pa_dn}
+C {devices/lab_pin.sym} 1220 2240 0 0 {name=l212 lab=c3_d}
 C {devices/lab_pin.sym} 1340 2200 0 1 {name=l213 lab=bp_d}
 C {sky130_stdcells/and3_1.sym} 1600 2200 0 0 {name=x53 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1540 2160 0 0 {name=l214 lab=r3}
-C {devices/lab_pin.sym} 1540 2200 0 0 {name=l215 lab=pan}
-C {devices/lab_pin.sym} 1540 2240 0 0 {name=l216 lab=c3n}
+C {devices/lab_pin.sym} 1540 2160 0 0 {name=l214 lab=r2}
+C {devices/lab_pin.sym} 1540 2200 0 0 {name=l215 lab=pa_dn}
+C {devices/lab_pin.sym} 1540 2240 0 0 {name=l216 lab=c3_dn}
 C {devices/lab_pin.sym} 1660 2200 0 1 {name=l217 lab=bn_d}
 C {brs_dff.sym} 1920 2200 0 0 {name=x54}
 C {devices/lab_pin.sym} 2010 2200 0 1 {name=l918 lab=VDD}
 C {devices/lab_pin.sym} 2010 2220 0 1 {name=l919 lab=VSS}
-C {devices/lab_pin.sym} 1830 2180 0 0 {name=l218 lab=e1}
+C {devices/lab_pin.sym} 1830 2180 0 0 {name=l218 lab=e0}
 C {devices/lab_pin.sym} 1830 2200 0 0 {name=l219 lab=ap_d}
 C {devices/lab_pin.sym} 1830 2220 0 0 {name=l220 lab=go}
 C {devices/lab_pin.sym} 2010 2180 0 1 {name=l221 lab=sn_ap}
 C {brs_dff.sym} 2240 2200 0 0 {name=x55}
 C {devices/lab_pin.sym} 2330 2200 0 1 {name=l920 lab=VDD}
 C {devices/lab_pin.sym} 2330 2220 0 1 {name=l921 lab=VSS}
-C {devices/lab_pin.sym} 2150 2180 0 0 {name=l222 lab=e1}
+C {devices/lab_pin.sym} 2150 2180 0 0 {name=l222 lab=e0}
 C {devices/lab_pin.sym} 2150 2200 0 0 {name=l223 lab=an_d}
 C {devices/lab_pin.sym} 2150 2220 0 0 {name=l224 lab=go}
 C {devices/lab_pin.sym} 2330 2180 0 1 {name=l225 lab=sn_an}
 C {brs_dff.sym} 2560 2200 0 0 {name=x56}
 C {devices/lab_pin.sym} 2650 2200 0 1 {name=l922 lab=VDD}
 C {devices/lab_pin.sym} 2650 2220 0 1 {name=l923 lab=VSS}
-C {devices/lab_pin.sym} 2470 2180 0 0 {name=l226 lab=e1}
+C {devices/lab_pin.sym} 2470 2180 0 0 {name=l226 lab=e0}
 C {devices/lab_pin.sym} 2470 2200 0 0 {name=l227 lab=bp_d}
 C {devices/lab_pin.sym} 2470 2220 0 0 {name=l228 lab=go}
 C {devices/lab_pin.sym} 2650 2180 0 1 {name=l229 lab=sn_bp}
 C {brs_dff.sym} 2880 2200 0 0 {name=x57}
 C {devices/lab_pin.sym} 2970 2200 0 1 {name=l924 lab=VDD}
 C {devices/lab_pin.sym} 2970 2220 0 1 {name=l925 lab=VSS}
-C {devices/lab_pin.sym} 2790 2180 0 0 {name=l230 lab=e1}
+C {devices/lab_pin.sym} 2790 2180 0 0 {name=l230 lab=e0}
 C {devices/lab_pin.sym} 2790 2200 0 0 {name=l231 lab=bn_d}
 C {devices/lab_pin.sym} 2790 2220 0 0 {name=l232 lab=go}
 C {devices/lab_pin.sym} 2970 2180 0 1 {name=l233 lab=sn_bn}

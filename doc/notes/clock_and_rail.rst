@@ -29,6 +29,26 @@ glitched when both changed on one edge (0.49 ns with both switches off at ss_col
 flip-flops on the same clock still glitched at ff_hot (0.28 ns). The four conditions are now
 registered on a clock 1.5 ns after the state, and the break-before-make gap is 1.78 ns or more.
 
+That clock did not come 1.5 ns after the state. It was taken from the phase generator, and it rose
+together with the state clock, while brs_dff takes longer from clock to output than the two paths
+differed. The four flip-flops therefore sampled a decode of a state that was still changing: the
+decode for pair A settled in time and the one for pair B did not, so pair B's rail plates never
+left SNS_P and every B cycle sampled nothing. The front end passed 0.33 of the sense voltage to the
+buffer inputs and 3.30 to its output (sampler deck at tt), the cause of the bitstream mean near
+0.52 at 20 mV in the first startup run. The four conditions are now decoded from the next state,
+the inputs of the state flip-flops, and registered on the state's own clock, so they change with
+the state and cannot race it. The sampler deck at tt now gives 0.861 of the sense voltage at the
+buffer inputs and 8.73 at its output (`signoff sim benches/long.toml sampler --corner tt`).
+
+The clkgen bench now checks the plates themselves: in phi1 the selected pair must have one rail
+plate on SNS_N, A or B positive while CHOP is high and negative while it is low, and the pair in
+reset both on SNS_P. It integrates the time any of the four plates is in the wrong state, and also
+prints how long the check covered, so that a check that sees no selected pair cannot pass. At tt,
+ss_cold and ff_hot the error is 0 over 3.8 to 3.9 us of phi1, and the break-before-make gap is
+1.86 ns or more (`signoff sim` of the clkgen bench at each corner). A planted fault,
+tests/faults/clkgen_chop_swapped.patch, inverts the CHOP decode of the plates, so the sampler
+chops against the demodulator; the plate error then reads 15564 ns at tt.
+
 Logic-level measures returned inf at ff_hot, so the bench measures the voltage margin below the
 threshold instead.
 
