@@ -112,14 +112,14 @@ set count = "$&ones"
 setplot $tplot
 let ones = $count
 
-* referred to the sense input by the nominal gain, 1.66 x 8.36
+* referred to the sense input by the nominal gains, cs1 / cd1 = 1.590 and 13.9 / 1.590 = 8.74 in front
 let vref = @vrp[dc] - @vrn[dc]
 let mean = ones / ncyc
-let vos_abs_uv = abs((2 * mean - 1) * vref / 1.66 / 8.36) * 1e6
+let vos_abs_uv = abs((2 * mean - 1) * vref / 1.590 / 8.74) * 1e6
 
 * the first integrator's change over the window holds what the count leaves unresolved;
-* cs1 / cint1 = 0.506 from the drawn sizes
-let vos_fine_uv = abs(((2 * mean - 1) * vref / 1.66 + dy1 / (ncyc * 0.506)) / 8.36) * 1e6
+* cs1 / cint1 = 0.485 from the drawn sizes
+let vos_fine_uv = abs(((2 * mean - 1) * vref / 1.590 + dy1 / (ncyc * 0.485)) / 8.74) * 1e6
 
 echo "ones = $&ones"
 echo "mean = $&mean"

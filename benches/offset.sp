@@ -90,13 +90,13 @@ set num_threads=1
 run
 let vmid = 0.5 * v(chop)[0] + 0.5 * vecmax(v(chop))
 
-* 16 chop periods from the first rising CHOP edge after both pairs are active, referred to the input by the nominal gain of 8.36
+* 16 chop periods from the first rising CHOP edge after both pairs are active, referred to the input by the nominal front gain of 13.9 / 1.590 = 8.74
 meas tran tstart when v(chop)=vmid rise=1 td=5u
 let tnext = tstart + 1u
 meas tran tstop when v(chop)=vmid rise=16 td=$&tnext
 let vout = v(outp) - v(outn)
 meas tran vout_avg avg vout from=$&tstart to=$&tstop
-let vos_abs_uv = abs(vout_avg) / 8.36 * 1e6
+let vos_abs_uv = abs(vout_avg) / 8.74 * 1e6
 let chop_period_us = (tstop - tstart) / 16 * 1e6
 echo "vos_abs_uv = $&vos_abs_uv"
 echo "chop_period_us = $&chop_period_us"

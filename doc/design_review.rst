@@ -44,5 +44,5 @@ Id   Severity Failing case                                                     F
 ==== ======== ================================================================ ====================================================== ===================================================
 P1   high     rail-plate flip-flops raced the pair state, pair B never sampled plate states decoded from the next state, registered   clkgen_plates at every corner, and a planted fault
               and the front end passed 0.33 of the sense voltage               on the state's own clock                               inverting the plate CHOP decode; built, met
-P2   high     5.13 V drain to body on a 1.8 V PMOS of brs_railok, rail first   not found yet                                          startup, rail first; deck built, outside CI
+P2   high     5.13 V drain to body on a 1.8 V PMOS of brs_railok, rail first   one device in each current source, no floating nodes   startup, rail first; deck built, outside CI, not rerun
 ==== ======== ================================================================ ====================================================== ===================================================

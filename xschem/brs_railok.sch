@@ -44,21 +44,11 @@ C {devices/lab_pin.sym} 300 200 0 0 {name=l19 lab=VSS}
 T {1 unit} 350 245 0 0 0.15 0.15 {}
 T {comparator, PMOS pair for a 0.45 V input common mode} 0 340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l20 lab=T1}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l20 lab=TAIL}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l23 lab=VDD}
-T {three in series as a 0.3 uA source, 20 um is the longest model bin} 30 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 400 0 0 {name=M3 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 430 0 1 {name=l24 lab=T2}
-C {devices/lab_pin.sym} 300 400 0 0 {name=l25 lab=VSS}
-C {devices/lab_pin.sym} 340 370 0 1 {name=l26 lab=T1}
-C {devices/lab_pin.sym} 340 400 0 1 {name=l27 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 640 400 0 0 {name=M4 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 430 0 1 {name=l28 lab=TAIL}
-C {devices/lab_pin.sym} 620 400 0 0 {name=l29 lab=VSS}
-C {devices/lab_pin.sym} 660 370 0 1 {name=l30 lab=T2}
-C {devices/lab_pin.sym} 660 400 0 1 {name=l31 lab=VDD}
+T {one device, L at the longest model bin; a series stack left its inner nodes floating while VDD ramped, and the simulator drove them to -4 V} 30 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 400 0 0 {name=M5 L=2 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 980 430 0 1 {name=l32 lab=DIODE}
 C {devices/lab_pin.sym} 940 400 0 0 {name=l33 lab=TAP}
@@ -81,22 +71,12 @@ C {devices/lab_pin.sym} 1940 370 0 1 {name=l44 lab=CMP}
 C {devices/lab_pin.sym} 1900 400 0 0 {name=l45 lab=DIODE}
 C {devices/lab_pin.sym} 1940 430 0 1 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} 1940 400 0 1 {name=l47 lab=VSS}
-T {second stage, rail to rail at 0.3 uA} 0 540 0 0 0.25 0.25 {}
+T {second stage, rail to rail} 0 540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M9 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l48 lab=L1}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l48 lab=OUT2}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l50 lab=VDD}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l51 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 320 600 0 0 {name=M10 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 630 0 1 {name=l52 lab=L2}
-C {devices/lab_pin.sym} 300 600 0 0 {name=l53 lab=VSS}
-C {devices/lab_pin.sym} 340 570 0 1 {name=l54 lab=L1}
-C {devices/lab_pin.sym} 340 600 0 1 {name=l55 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 640 600 0 0 {name=M11 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 630 0 1 {name=l56 lab=OUT2}
-C {devices/lab_pin.sym} 620 600 0 0 {name=l57 lab=VSS}
-C {devices/lab_pin.sym} 660 570 0 1 {name=l58 lab=L2}
-C {devices/lab_pin.sym} 660 600 0 1 {name=l59 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 960 600 0 0 {name=M12 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 570 0 1 {name=l60 lab=OUT2}
 C {devices/lab_pin.sym} 940 600 0 0 {name=l61 lab=CMP}

@@ -59,3 +59,14 @@ trips stay within 1.72 to 2.47 V over every corner and 8 samples (`signoff run`,
 xschem wraps lines over 130 characters, and the netlist rule uncommented only the first line of a
 subcircuit header, so ports on the continuation line were lost. The rule now uncomments the
 continuation lines too.
+
+The rail detector's two 0.3 uA sources were each three pfet_01v8 of L = 20 um in series, with
+their gates on VSS. In a 24 us run of the startup deck at tt with the rail first, the two inner
+nodes of each stack floated while VDD ramped from 0 to 1.8 V, and the simulator carried them to
+-4.1 V and +2.1 V, 5.13 V from drain to body of the middle device (the startup stress figure). No
+device path explains such a swing, but nothing held those nodes either. The same happened with the
+cell alone on a development deck, with the rail up at 11 us and VDD ramping from 13 to 23 us
+(-4.04 V on the inner node). Each source is now one device of L = 20 um, so no node of the detector
+floats, and the cell draws 1.58 uA from VDD with the rail good (railok bench at tt); on the same deck every node stays within -0.002 and 1.8 V. The trips hold at
+2.20 to 2.23 V rising and 1.94 to 1.96 V falling at tt over 8 samples, and 1.74 to 2.45 V over every
+corner (`signoff sim signoff/bafrailsense.toml railok`).

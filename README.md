@@ -46,7 +46,7 @@ Whole-IP figures, schematic transistors, from the runs named in the last column.
 | idle_rail, typical rail current with the sink off | 50 uA | 3.77 uA | same run |
 | offset, input-referred, untrimmed | 25 uV | 8.65 uV at tt without mismatch, referred by 8.36 | offset bench, one development run at tt without mismatch |
 | front-end gain, sense input to buffer output | 13.9 / (Cs1 / Cdac1) = 8.74 | 8.73 (0.861 at the buffer inputs) | `signoff sim benches/long.toml sampler --corner tt` |
-| startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 5.13 V, drain to body of brs_railok M3, rail first, not met | startup bench, development run at tt, rail first |
+| startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 5.13 V, drain to body of brs_railok M3, rail first, not met; that stack is gone and the bench has not been rerun | startup bench, development run at tt, rail first |
 | startup_valid, time to a valid bitstream | 50 us | not reached by 140 us (64-cycle means near 0.52 against 0.639) | same run |
 
 ## Status
@@ -66,7 +66,8 @@ inputs. The clock generator's rail-plate flip-flops raced the pair state, so pai
 (doc/notes/clock_and_rail.rst); with the fix the sampler bench gives 8.73 from the sense input to
 the buffer output at tt, and Cs1 / Cdac1 is set to 1.590 so that the chain's product is 13.9. The
 clkgen bench now checks every rail plate in phi1. The startup run's 5.1 V stress on a 1.8 V PMOS of
-the rail detector is still open in signoff/pending.
+the rail detector came from floating nodes inside a stack of current-source devices; the stack is
+now one device, and the startup row stays open in signoff/pending until its bench runs again.
 
 ## Leaf cells
 
@@ -84,7 +85,7 @@ column gives the worst over tt, ss_cold and ff_hot from `signoff run`, where a r
 | brs_chop, brs_sw_mid, brs_sw_cs, brs_sw_hold | first-integrator chopper, low-threshold transmission gates, plate hold | switch | settling 10.1 ns over 0.4 to 1.4 V, hold 84 uA at 0.1 V | 13.0 ns at ss_cold |
 | brs_sarm, brs_dac | StrongARM with NOR latch, reference switches | sarm | 0.61 ns decision for 1 mV | 1.08 ns at ss_cold |
 | brs_clkgen, brs_dff | non-overlapping phases, pair select, rail controls, CHOP, FRAME; flip-flop with loaded latch nodes | clkgen | 3.3 / 3.6 ns non-overlap, 2.4 ns break-before-make, 8.001 us CHOP and 8.000 us FRAME, rail plates 0 ns in error over 3.9 us of phi1 | 1.7 ns non-overlap and 1.9 ns break-before-make at ff_hot |
-| brs_railok | rail detector with hysteresis, RAIL_OK on VDD | railok | trips 2.20 to 2.25 V rising, 1.92 to 1.97 V falling, 8 samples | 1.72 to 2.47 V |
+| brs_railok | rail detector with hysteresis, RAIL_OK on VDD | railok | trips 2.20 to 2.23 V rising, 1.94 to 1.96 V falling, 8 samples | 1.74 to 2.45 V |
 | brs_lshift, brs_lshift_on, brs_railsw | rail-referenced level shifters and gate drivers, rail switch | railsw | plate settles in 54 to 62 ns, switches come up in their power-up state | 66 ns |
 | brs_seq (SystemVerilog, d_cosim) | windows, GAIN from accumulated running counts, READ, RAIL_OK handling | seq_smoke | READ 24 and GAIN 4288 for 3/8 and 5/8 bit patterns, both flags cleared when RAIL_OK falls in a reading window | logic, tt only |
 
