@@ -4,7 +4,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists chain chain-corners offset startup test check clean
+.PHONY: all netlists chain chain-corners chain-high offset mod-offset sampler startup test check clean
 
 all: netlists rtl chain
 
@@ -21,6 +21,16 @@ offset: netlists rtl
 
 startup: netlists rtl
 	signoff sim benches/long.toml startup --at rail_first=0,1
+
+chain-high: netlists rtl
+	signoff sim benches/long.toml chain_high
+
+mod-offset: netlists rtl
+	signoff sim benches/long.toml mod_offset --samples 8
+
+# the sampler, buffer and clocks alone, for the front-end gain
+sampler: netlists rtl
+	signoff sim benches/long.toml sampler --corner tt
 
 netlists: $(NETLISTS)
 
