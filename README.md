@@ -127,7 +127,8 @@ cores on a clean clone, most of it in the idle bench.
 | Command | What it does |
 |---|---|
 | `make` | netlists every xschem leaf into build/xschem, compiles the sequencer for Icarus and runs the chain bench at tt, printing its figures |
-| `make offset`, `make startup` | whole-IP runs too long for CI, at every corner (benches/long.toml) |
+| `make offset`, `make startup`, `make chain-high`, `make mod-offset` | runs too long for CI, at every corner, judged against the rows of benches/long.toml and the specification |
+| `make sampler` | the sampler, buffer and clock generator at tt, printing the front-end gain |
 | `make test` | runs the tcltest suites of the Tcl helpers in tcl/ |
 | `make check` | builds, runs the tcltest suites and `signoff run` on every configuration in signoff/ |
 
