@@ -112,14 +112,14 @@ set count = "$&ones"
 setplot $tplot
 let ones = $count
 
-* referred to the sense input by the nominal gains, cs1 / cd1 = 1.590 and 13.9 / 1.590 = 8.74 in front
+* referred to the sense input by the nominal gains, cs1 / cd1 = 1.546 and 13.9 / 1.546 = 8.99 in front
 let vref = @vrp[dc] - @vrn[dc]
 let mean = ones / ncyc
 * one count is 563 uV at the sense input, far above the 5 uV the row holds, so the offset adds the
 * first integrator's change over the window, which holds what the count leaves unresolved;
-* cs1 / cint1 = 0.485 from the drawn sizes
-let vos_count_uv = abs((2 * mean - 1) * vref / 1.590 / 8.74) * 1e6
-let vos_abs_uv = abs(((2 * mean - 1) * vref / 1.590 + dy1 / (ncyc * 0.485)) / 8.74) * 1e6
+* cs1 / cint1 = 0.471 from the drawn sizes
+let vos_count_uv = abs((2 * mean - 1) * vref / 1.546 / 8.99) * 1e6
+let vos_abs_uv = abs(((2 * mean - 1) * vref / 1.546 + dy1 / (ncyc * 0.471)) / 8.99) * 1e6
 
 echo "ones = $&ones"
 echo "mean = $&mean"

@@ -53,8 +53,8 @@ xsample_p outp cs_p p1 vdd 0 brs_sw_cs
 xsample_n outn cs_n p1 vdd 0 brs_sw_cs
 xdump_p cs_p virtual_ground p2 vdd 0 brs_sw_cs
 xdump_n cs_n virtual_ground p2 vdd 0 brs_sw_cs
-xcs_p cs_p 0 sky130_fd_pr__cap_mim_m3_1 W=21.525 L=21.525 MF=1 m=1
-xcs_n cs_n 0 sky130_fd_pr__cap_mim_m3_1 W=21.525 L=21.525 MF=1 m=1
+xcs_p cs_p 0 sky130_fd_pr__cap_mim_m3_1 W=21.221 L=21.221 MF=1 m=1
+xcs_n cs_n 0 sky130_fd_pr__cap_mim_m3_1 W=21.221 L=21.221 MF=1 m=1
 
 * wire-load estimates, and the rest of the modulator on its clocks
 cwire_outp outp 0 30f
@@ -90,13 +90,13 @@ set num_threads=1
 run
 let vmid = 0.5 * v(chop)[0] + 0.5 * vecmax(v(chop))
 
-* 16 chop periods from the first rising CHOP edge after both pairs are active, referred to the input by the nominal front gain of 13.9 / 1.590 = 8.74
+* 16 chop periods from the first rising CHOP edge after both pairs are active, referred to the input by the nominal front gain of 13.9 / 1.546 = 8.99
 meas tran tstart when v(chop)=vmid rise=1 td=5u
 let tnext = tstart + 1u
 meas tran tstop when v(chop)=vmid rise=16 td=$&tnext
 let vout = v(outp) - v(outn)
 meas tran vout_avg avg vout from=$&tstart to=$&tstop
-let vos_abs_uv = abs(vout_avg) / 8.74 * 1e6
+let vos_abs_uv = abs(vout_avg) / 8.99 * 1e6
 let chop_period_us = (tstop - tstart) / 16 * 1e6
 echo "vos_abs_uv = $&vos_abs_uv"
 echo "chop_period_us = $&chop_period_us"

@@ -56,8 +56,8 @@ xsample_p outp cs_p p1 vdd 0 brs_sw_cs
 xsample_n outn cs_n p1 vdd 0 brs_sw_cs
 xdump_p cs_p virtual_ground p2 vdd 0 brs_sw_cs
 xdump_n cs_n virtual_ground p2 vdd 0 brs_sw_cs
-xcs_p cs_p 0 sky130_fd_pr__cap_mim_m3_1 W=21.525 L=21.525 MF=1 m=1
-xcs_n cs_n 0 sky130_fd_pr__cap_mim_m3_1 W=21.525 L=21.525 MF=1 m=1
+xcs_p cs_p 0 sky130_fd_pr__cap_mim_m3_1 W=21.221 L=21.221 MF=1 m=1
+xcs_n cs_n 0 sky130_fd_pr__cap_mim_m3_1 W=21.221 L=21.221 MF=1 m=1
 
 * wire-load estimates, and the rest of the modulator on its clocks
 cwire_outp outp 0 30f
@@ -85,7 +85,7 @@ cload_chopb chopb 0 100f
 cload_frame frame 0 20f
 cload_rail_ok rail_ok 0 20f
 
-.save v(chop) v(outp) v(outn) v(inp) v(inn) v(rail) v(load) v(vcm_in)
+.save v(chop) v(outp) v(outn) v(inp) v(inn) v(rail) v(load) v(vcm_in) v(p1)
 .tran 0.5n 31u 0 20n
 
 .control
@@ -108,6 +108,16 @@ let vin_cm = 0.5 * (v(inp) + v(inn))
 meas tran vin_cm_avg avg vin_cm from=$&tstart to=$&tstop
 meas tran vcm_in_avg avg v(vcm_in) from=$&tstart to=$&tstop
 
+* the buffer output where the modulator takes it, as phi1 opens Cs, over the 16 cycles of the period
+let vs_sum = 0
+let k = 1
+while k le 16
+  meas tran vs_k find vout when v(p1)=vmid fall=$&k td=$&tstart
+  let vs_sum = vs_sum + vs_k
+  let k = k + 1
+end
+let gain_sampled = vs_sum / 16 / vshunt_avg
+
 let vout_mv = vout_avg * 1000
 let gain_front = vout_avg / vshunt_avg
 let atten_front = vin_avg / vshunt_avg
@@ -117,6 +127,7 @@ let cm_error_mv = (vin_cm_avg - vcm_in_avg) * 1000
 echo "vout_mv = $&vout_mv"
 echo "gain_front = $&gain_front"
 echo "atten_front = $&atten_front"
+echo "gain_sampled = $&gain_sampled"
 echo "vsense_mv = $&vsense_mv"
 echo "chop_period_us = $&chop_period_us"
 echo "cm_error_mv = $&cm_error_mv"

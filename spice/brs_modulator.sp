@@ -1,14 +1,15 @@
 .subckt brs_modulator INP INN VREFP VREFN VCM P1 P1D P2 P2D CHOP CHOPB CLK MRST IBN1 IBN2 BIT VDD VSS
 
 * first integrator, sampling and dac branches
-* cs1 / cd1 = 1.590 with the perimeter counted (0.943 and 0.593 pF at typical): the sampler and
-* buffer give 8.73 (sampler bench at tt), and 8.73 x 1.590 = 13.9 maps +-72 mV onto the 1 V reference
+* cs1 / cd1 = 1.546 with the perimeter counted (0.917 and 0.593 pF at typical), because the buffer
+* output that phi1 leaves on cs1 is 8.99 times the sense voltage at tt, and 8.99 x 1.546 = 13.9 maps
+* +-72 mV onto the 1 V reference
 xsi1p INP i1p P1D VDD VSS brs_sw_cs
 xsi1n INN i1n P1D VDD VSS brs_sw_cs
 xsz1p i1p VCM P2D VDD VSS brs_sw_cs
 xsz1n i1n VCM P2D VDD VSS brs_sw_cs
-xcs1p t1p i1p sky130_fd_pr__cap_mim_m3_1 W=21.525 L=21.525 MF=1
-xcs1n t1n i1n sky130_fd_pr__cap_mim_m3_1 W=21.525 L=21.525 MF=1
+xcs1p t1p i1p sky130_fd_pr__cap_mim_m3_1 W=21.221 L=21.221 MF=1
+xcs1n t1n i1n sky130_fd_pr__cap_mim_m3_1 W=21.221 L=21.221 MF=1
 xdac1 VREFP VREFN BIT BITB P2D d1p d1n VDD VSS brs_dac
 xsd1p d1p VCM P1D VDD VSS brs_sw_cs
 xsd1n d1n VCM P1D VDD VSS brs_sw_cs
@@ -23,15 +24,22 @@ xsg1n t1n g1n P2 VDD VSS brs_sw_cs
 * cint1 about 2 pF for a gain of 0.5 on cs1, which keeps y1 within 0.37 to 1.43 V at 60 mV
 xci1p g1p y1p sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
 xci1n g1n y1n sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
-xchi g1n g1p a1p a1n ch chb VDD VSS brs_chop
+xchi g1n g1p a1p a1n chi chib VDD VSS brs_chop
 xota1 a1p a1n b1p b1n m1 m1 VCM IBN1 VDD VSS brs_ota
 xcho b1p b1n y1p y1n ch chb VDD VSS brs_chop
 xsr1p g1p y1p MRST VDD VSS brs_sw_cs
 xsr1n g1n y1n MRST VDD VSS brs_sw_cs
 
-* chop retimed to the start of phi1
-* CHOP changes at the start of phi2, when the integrator moves charge, so each state is registered
-* on P1 and the choppers switch while the summing nodes are isolated
+* chop retimed, input chopper first
+* the input chopper turns on the fall of P2, while g1p and g1n sit at virtual ground, and the
+* output chopper on P1 a few ns later. Every turn hands the first ota's gate charge (about 0.4 pF
+* a side) from one summing node to the other, so both turning on P1, while the output swap and the
+* phi1 loads kick the summing nodes apart, lost 12 % of y1 at each chop edge
+xp2b P2 VSS VSS VDD VDD p2b sky130_fd_sc_hd__inv_1
+xfchi CHOP p2b VDD chiq VDD VSS brs_dff
+xfchib CHOPB p2b VDD chibq VDD VSS brs_dff
+xbchi chiq VSS VSS VDD VDD chi sky130_fd_sc_hd__buf_4
+xbchib chibq VSS VSS VDD VDD chib sky130_fd_sc_hd__buf_4
 xfch CHOP P1 VDD chq VDD VSS brs_dff
 xfchb CHOPB P1 VDD chqb VDD VSS brs_dff
 xbch chq VSS VSS VDD VDD ch sky130_fd_sc_hd__buf_4
@@ -94,8 +102,10 @@ cwg2p g2p VSS 20f
 cwg2n g2n VSS 20f
 cwy2p y2p VSS 30f
 cwy2n y2n VSS 30f
-cwch ch VSS 40f
-cwchb chb VSS 40f
+cwch ch VSS 20f
+cwchb chb VSS 20f
+cwchi chi VSS 20f
+cwchib chib VSS 20f
 cwlat lat VSS 10f
 cwcmp cmpp VSS 5f
 cwbitb BITB VSS 20f

@@ -1,0 +1,24 @@
+Modulator offset
+================
+
+The first mod_offset run at tt, without mismatch, counted 128 ones of 256, but the first
+integrator's differential output moved 34.3 mV over the window, 31.7 uV at the sense input against
+the 5 uV of the project row. The count alone cannot resolve that (one count is 563 uV at the sense
+input), so the row's figure now adds the integrator's residue to the count.
+
+Development decks with ideal phases found the cause. The whole change of y1 came at the chop
+edges, where the integrator lost about 11.6 % of its state each time, in the same direction at both
+edges. Both choppers of the first OTA switched on the rising edge of P1. The OTA's input pair holds
+about 0.44 pF of gate charge on each summing node, and the input chopper hands that charge from one
+summing node to the other. That is harmless while the two nodes are equal, but at the rising edge
+of P1 the output chopper reverses the OTA outputs and P1D connects Cs2 to y1, and both kicks reach
+the summing nodes through Cint1 and push them apart by about 0.4 of y1. With the input chopper on
+ideal switches the loss was 15.4 %, close to the 17.5 % that the gate charge predicts, which rules
+out the transmission gates' own injection (0.2 to 0.4 fC an edge).
+
+The input chopper now turns on the falling edge of P2, through its own pair of brs_dff, while the
+summing nodes sit at virtual ground and are cut off from Cs1 and Cdac1, and the output chopper
+still turns on P1, about 2 ns later. On the same ideal-phase decks y1 then moved 0.14 mV over 256
+cycles at tt and 0.32 mV at ff (0.13 and 0.29 uV at the sense input), and 1.45 mV over 112 cycles
+at ss. The input swap must finish inside the gap from P2 to P1, which brs_clkgen keeps at 2.0 ns
+at ff_hot, and the ideal-phase runs left about 0.5 ns of it at ff.
