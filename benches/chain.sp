@@ -55,7 +55,8 @@ wrdata chain.txt v(clk) v(bit) v(xdut.mrst)
 meas tran tmrst when v(xdut.mrst)=vmid fall=1
 meas tran tsink when v(xdut.sink_en)=vmid rise=1
 let tend = tmrst + 128u
-meas tran vsns avg v(sns_p,sns_n) from=tmrst to=tend
+let vsd = v(sns_p) - v(sns_n)
+meas tran vsns avg vsd from=$&tmrst to=$&tend
 let vsense_mv = vsns * 1000
 let vdd_v = v(vdd_s)[0]
 let before = tsink - 8.5u
@@ -69,8 +70,9 @@ shell tclsh $ROOT/tcl/bitmean.tcl chain.txt -vdd $&vdd_v -vsense $&vsns
 * referred to the input by the gain the same output shows at the sense voltage
 let before_end = before + 8u
 let after_end = after + 8u
-meas tran voff avg v(xdut.bop,xdut.bon) from=$&before to=$&before_end
-meas tran von avg v(xdut.bop,xdut.bon) from=$&after to=$&after_end
+let vbo = v(xdut.bop) - v(xdut.bon)
+meas tran voff avg vbo from=$&before to=$&before_end
+meas tran von avg vbo from=$&after to=$&after_end
 let front_gain = voff / vsns
 let cal_step_uv = (von - voff) / front_gain * 1e6
 echo "front_gain = $&front_gain"

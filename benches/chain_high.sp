@@ -56,27 +56,28 @@ wrdata chain.txt v(clk) v(bit) v(xdut.mrst)
 * sense voltage over the first window
 meas tran tmrst when v(xdut.mrst)=vmid fall=1
 let tend = tmrst + 128u
-meas tran vsns avg v(sns_p,sns_n) from=tmrst to=tend
+let vsd = v(sns_p) - v(sns_n)
+meas tran vsns avg vsd from=$&tmrst to=$&tend
 let vsense_mv = vsns * 1000
 let vdd_v = v(vdd_s)[0]
 echo "vsense_mv = $&vsense_mv"
 shell tclsh $ROOT/tcl/bitmean.tcl chain.txt -vdd $&vdd_v -vsense $&vsns
 
 * integrator outputs over the window, each side against VSS and the differential peak
-meas tran y1p_max max v(xdut.xmod.y1p) from=tmrst to=tend
-meas tran y1p_min min v(xdut.xmod.y1p) from=tmrst to=tend
-meas tran y1n_max max v(xdut.xmod.y1n) from=tmrst to=tend
-meas tran y1n_min min v(xdut.xmod.y1n) from=tmrst to=tend
-meas tran y2p_max max v(xdut.xmod.y2p) from=tmrst to=tend
-meas tran y2p_min min v(xdut.xmod.y2p) from=tmrst to=tend
-meas tran y2n_max max v(xdut.xmod.y2n) from=tmrst to=tend
-meas tran y2n_min min v(xdut.xmod.y2n) from=tmrst to=tend
+meas tran y1p_max max v(xdut.xmod.y1p) from=$&tmrst to=$&tend
+meas tran y1p_min min v(xdut.xmod.y1p) from=$&tmrst to=$&tend
+meas tran y1n_max max v(xdut.xmod.y1n) from=$&tmrst to=$&tend
+meas tran y1n_min min v(xdut.xmod.y1n) from=$&tmrst to=$&tend
+meas tran y2p_max max v(xdut.xmod.y2p) from=$&tmrst to=$&tend
+meas tran y2p_min min v(xdut.xmod.y2p) from=$&tmrst to=$&tend
+meas tran y2n_max max v(xdut.xmod.y2n) from=$&tmrst to=$&tend
+meas tran y2n_min min v(xdut.xmod.y2n) from=$&tmrst to=$&tend
 let y1d = v(xdut.xmod.y1p) - v(xdut.xmod.y1n)
 let y2d = v(xdut.xmod.y2p) - v(xdut.xmod.y2n)
-meas tran y1d_max max y1d from=tmrst to=tend
-meas tran y1d_min min y1d from=tmrst to=tend
-meas tran y2d_max max y2d from=tmrst to=tend
-meas tran y2d_min min y2d from=tmrst to=tend
+meas tran y1d_max max y1d from=$&tmrst to=$&tend
+meas tran y1d_min min y1d from=$&tmrst to=$&tend
+meas tran y2d_max max y2d from=$&tmrst to=$&tend
+meas tran y2d_min min y2d from=$&tmrst to=$&tend
 let y1_max_v = max(y1p_max, y1n_max)
 let y1_min_v = min(y1p_min, y1n_min)
 let y2_max_v = max(y2p_max, y2n_max)

@@ -51,7 +51,8 @@ cframe frame 0 20f
 set num_threads=1
 run
 let vdd_v = v(vdd)[length(v(vdd)) - 1]
-meas tran vsns avg v(sns_p,sns_n) from=100u to=140u
+let vsd = v(sns_p) - v(sns_n)
+meas tran vsns avg vsd from=100u to=140u
 let ideal = 0.5 + vsns / 144m
 wrdata startup.txt v(vdd) v(vrail) v(clk) v(bit) v(frame)
 shell tclsh $ROOT/tcl/tvalid.tcl startup.txt -vdd $&vdd_v -ideal $&ideal
