@@ -37,3 +37,13 @@ The startup deck's first run lost its sense-voltage measure, because ngspice rea
 ideal mean and t_valid without a value. The chain and startup decks now write `v(sns_p,sns_n)`.
 The t_valid figure above comes from running tcl/tvalid.tcl by hand on that run's startup.txt with
 the ideal mean of 0.639 at 20 mV.
+
+ngspice's KLU solver (`.options klu`) ran the sampler deck 1.4 times faster than the default
+solver in one development pair of runs at tt (151 s against 212 s for 12 us). On the whole IP it
+found no operating point with the default stepping. With gminsteps and srcsteps raised to 200 one
+chain run started, but after the rail detector changed, the chain and idle decks again failed their
+operating point, so the benches keep the default solver.
+
+The first startup runs also lost their sense-voltage measure a second time, because ngspice's meas
+does not accept a differential v(a,b) at all. The decks now take the difference in a let vector
+first.
