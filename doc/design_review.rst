@@ -45,4 +45,6 @@ Id   Severity Failing case                                                     F
 P1   high     rail-plate flip-flops raced the pair state, pair B never sampled plate states decoded from the next state, registered   clkgen_plates at every corner, and a planted fault
               and the front end passed 0.33 of the sense voltage               on the state's own clock                               inverting the plate CHOP decode; built, met
 P2   high     5.13 V drain to body on a 1.8 V PMOS of brs_railok, rail first   one device in each current source, no floating nodes   startup, rail first; deck built, outside CI, not rerun
+P3   high     first integrator lost 11.6 % of its state at each chop edge,     input chopper turns on the fall of P2, while the       mod_offset at tt; deck built, outside CI
+              31.7 uV at the sense input with the input shorted                summing nodes sit at virtual ground
 ==== ======== ================================================================ ====================================================== ===================================================
