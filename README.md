@@ -46,8 +46,8 @@ Whole-IP figures, schematic transistors, from the runs named in the last column.
 | idle_rail, typical rail current with the sink off | 50 uA | 3.77 uA | same run |
 | offset, input-referred, untrimmed | 25 uV | 8.65 uV at tt without mismatch, referred by 8.36 | offset bench, one development run at tt without mismatch |
 | front-end gain, sense input to buffer output | 13.9 / (Cs1 / Cdac1) = 8.74 | 8.73 (0.861 at the buffer inputs) | `signoff sim benches/long.toml sampler --corner tt` |
-| startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 5.13 V, drain to body of brs_railok M3, rail first, not met; that stack is gone and the bench has not been rerun | startup bench, development run at tt, rail first |
-| startup_valid, time to a valid bitstream | 50 us | not reached by 140 us (64-cycle means near 0.52 against 0.639) | same run |
+| startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 2.89 V, gate to source of an NMOS in a kit nand2_1 of brs_clkgen, rail first, not met (5.13 V in brs_railok before its fix) | startup bench, development run at tt, rail first |
+| startup_valid, time to a valid bitstream | 50 us | 13.8 us, rail first (not reached by 140 us before the rail-plate fix) | same run, tcl/tvalid.tcl by hand on its startup.txt |
 
 ## Status
 
