@@ -44,8 +44,8 @@ Whole-IP figures, schematic transistors, from the runs named in the last column.
 |---|---|---|---|
 | idle_core, typical VDD current with the sink off | 800 uA | 560.4 uA | idle bench at tt in CI (`signoff run`), averaged over 36 to 50 us |
 | idle_rail, typical rail current with the sink off | 50 uA | 3.77 uA | same run |
-| offset, input-referred, untrimmed | 25 uV | 8.65 uV at tt without mismatch, referred by 8.36 | offset bench, one development run at tt without mismatch |
-| front-end gain, sense input to buffer output | 13.9 / (Cs1 / Cdac1) = 8.74 | 8.73 (0.861 at the buffer inputs) | `signoff sim benches/long.toml sampler --corner tt` |
+| offset, input-referred, untrimmed | 25 uV | 0.75 to 217.9 uV over 8 samples at tt, 2 outside, not met (referred by 8.74) | `signoff sim benches/long.toml offset --corner tt` |
+| front-end gain, sense input to the buffer output that phi1 leaves on Cs1 | 13.9 / (Cs1 / Cdac1) = 8.99 | 9.03 at tt (8.83 averaged over a chop period, 0.871 at the buffer inputs), 9.41 at ss_cold, 9.03 at ff_hot | `signoff sim benches/long.toml sampler --corner X` |
 | startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 2.89 V, gate to source of an NMOS in a kit nand2_1 of brs_clkgen, rail first, not met (5.13 V in brs_railok before its fix) | startup bench, development run at tt, rail first |
 | startup_valid, time to a valid bitstream | 50 us | 13.8 us, rail first (not reached by 140 us before the rail-plate fix) | same run, tcl/tvalid.tcl by hand on its startup.txt |
 
@@ -63,11 +63,15 @@ signoff/pending with the figures of their last runs.
 
 The first whole-IP runs found the front end passing only 0.33 of the sense voltage to the buffer
 inputs. The clock generator's rail-plate flip-flops raced the pair state, so pair B never sampled
-(doc/notes/clock_and_rail.rst); with the fix the sampler bench gives 8.73 from the sense input to
-the buffer output at tt, and Cs1 / Cdac1 is set to 1.590 so that the chain's product is 13.9. The
-clkgen bench now checks every rail plate in phi1. The startup run's 5.1 V stress on a 1.8 V PMOS of
-the rail detector came from floating nodes inside a stack of current-source devices; the stack is
-now one device, and the startup row stays open in signoff/pending until its bench runs again.
+(doc/notes/clock_and_rail.rst). With the fix the buffer output that phi1 leaves on Cs1 is 9.03
+times the sense voltage at tt, and Cs1 / Cdac1 is set to 1.546 so that the chain's product is
+13.9. The clkgen bench now checks every rail plate in phi1. A startup run at tt with the rail first
+then reached a valid bitstream 13.8 us after power-up. The first integrator lost part of its state
+at every chop edge, which gave the modulator an offset of 31.7 uV at the sense input; its input
+chopper now turns in the gap before phi1 (doc/notes/modulator_offset.rst). The rail detector's
+current sources no longer leave floating nodes at power-up, but the startup stress row still fails
+on an inner node of a kit cell, and the buffer-output offset with mismatch reaches 218 uV. Both are
+open in signoff/pending.
 
 ## Leaf cells
 
