@@ -3,8 +3,8 @@ Front-end gain
 
 The modulator takes the buffer output at the end of phi1, when P1 opens Cs1, not its average. The
 sampler bench therefore prints both. At tt the buffer output that phi1 leaves on Cs1 is 9.03 times
-the sense voltage, while its average over a chop period is 8.83, because the output is still
-recovering from the sampler's transitions early in each cycle. Cs1 / Cdac1 was first set from the
+the sense voltage, while its average over a chop period is 8.83, because the output differs from
+its end-of-phi1 value for part of each cycle. Where it differs was not examined. Cs1 / Cdac1 was first set from the
 average and is now 1.546, from the sampled gain of an earlier run of the same deck (8.99), so that
 the product with the front end is 13.9.
 
