@@ -22,3 +22,8 @@ still turns on P1, about 2 ns later. On the same ideal-phase decks y1 then moved
 cycles at tt and 0.32 mV at ff (0.13 and 0.29 uV at the sense input), and 1.45 mV over 112 cycles
 at ss. The input swap must finish inside the gap from P2 to P1, which brs_clkgen keeps at 2.0 ns
 at ff_hot, and the ideal-phase runs left about 0.5 ns of it at ff.
+
+With brs_clkgen's own phases the mod_offset bench at tt, without mismatch, now counts 128 ones of
+256 and the first integrator moves 5.2 mV over the window, 4.80 uV at the sense input against the
+row's 5 uV (`signoff sim benches/long.toml mod_offset --corner tt --samples 0`). The row asks for 8
+samples at every corner, which have not been run.

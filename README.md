@@ -45,6 +45,7 @@ Whole-IP figures, schematic transistors, from the runs named in the last column.
 | idle_core, typical VDD current with the sink off | 800 uA | 560.4 uA | idle bench at tt in CI (`signoff run`), averaged over 36 to 50 us |
 | idle_rail, typical rail current with the sink off | 50 uA | 3.77 uA | same run |
 | offset, input-referred, untrimmed | 25 uV | 0.75 to 217.9 uV over 8 samples at tt, 2 outside, not met (referred by 8.74) | `signoff sim benches/long.toml offset --corner tt` |
+| mod_offset, modulator input offset at the sense input (project row) | 5 uV | 4.80 uV at tt without mismatch (31.7 uV before the input chopper moved) | `signoff sim benches/long.toml mod_offset --corner tt --samples 0` |
 | front-end gain, sense input to the buffer output that phi1 leaves on Cs1 | 13.9 / (Cs1 / Cdac1) = 8.99 | 9.03 at tt (8.83 averaged over a chop period, 0.871 at the buffer inputs), 9.41 at ss_cold, 9.03 at ff_hot | `signoff sim benches/long.toml sampler --corner X` |
 | startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 2.89 V, gate to source of an NMOS in a kit nand2_1 of brs_clkgen, rail first, not met (5.13 V in brs_railok before its fix) | startup bench, development run at tt, rail first |
 | startup_valid, time to a valid bitstream | 50 us | 13.8 us, rail first (not reached by 140 us before the rail-plate fix) | same run, tcl/tvalid.tcl by hand on its startup.txt |
