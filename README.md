@@ -117,12 +117,15 @@ sits inside the cell. The OTA's loop is broken at its inputs by voltage and curr
 | railsw | 10 s |
 | seq_smoke | 39 s |
 
-| Whole-IP bench | Time at tt |
+| Long bench | Time at tt |
 |---|---|
-| idle (50 us, in CI) | 33 minutes in CI |
-| chain (178 us, make chain) | not measured; runs of 200 us did not finish in 150 minutes with the machine loaded |
-| offset (134 us a sample, make offset) | 23 minutes |
-| startup (140 us, make startup) | 114 minutes with the machine loaded |
+| idle (50 us, whole IP, in CI) | 33 minutes in CI |
+| sampler (31 us, front end and clocks, make sampler) | 7 minutes |
+| mod_offset (130 us, modulator and clocks, one sample) | 40 minutes with the machine loaded |
+| offset (134 us a sample, front end and clocks, make offset) | 23 minutes alone; 52 to 55 minutes a sample with 8 samples in parallel and 6 other runs on 8 cores |
+| startup (140 us, whole IP, make startup) | 93 minutes of simulation and 35 of the stress helper with the machine loaded |
+| chain (178 us, whole IP, make chain) | not measured; no run has completed |
+| chain_high (162 us, whole IP, make chain-high) | not measured; no run has completed |
 
 The whole of .ci/run, with the tcltest suites (67 tests) and `signoff run`, took 32 min 30 s on 8
 cores on a clean clone, most of it in the idle bench.
