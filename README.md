@@ -42,8 +42,8 @@ Whole-IP figures, schematic transistors, from the runs named in the last column.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| idle_core, typical VDD current with the sink off | 800 uA | 560.4 uA | idle bench at tt in CI (`signoff run`), averaged over 36 to 50 us |
-| idle_rail, typical rail current with the sink off | 50 uA | 3.77 uA | same run |
+| idle_core, typical VDD current with the sink off | 800 uA | 561.6 uA | idle bench at tt in CI (`signoff run`), averaged over 36 to 50 us |
+| idle_rail, typical rail current with the sink off | 50 uA | 6.57 uA | same run |
 | offset, input-referred, untrimmed | 25 uV | 0.75 to 217.9 uV over 8 samples at tt, 2 outside, not met (referred by 8.74) | `signoff sim benches/long.toml offset --corner tt` |
 | mod_offset, modulator input offset at the sense input (project row) | 5 uV | 4.80 uV at tt without mismatch (31.7 uV before the input chopper moved) | `signoff sim benches/long.toml mod_offset --corner tt --samples 0` |
 | front-end gain, sense input to the buffer output that phi1 leaves on Cs1 | 13.9 / (Cs1 / Cdac1) = 8.99 | 9.03 at tt (8.83 averaged over a chop period, 0.871 at the buffer inputs), 9.41 at ss_cold, 9.03 at ff_hot | `signoff sim benches/long.toml sampler --corner X` |
@@ -127,8 +127,9 @@ sits inside the cell. The OTA's loop is broken at its inputs by voltage and curr
 | chain (178 us, whole IP, make chain) | not measured; no run has completed |
 | chain_high (162 us, whole IP, make chain-high) | not measured; no run has completed |
 
-The whole of .ci/run, with the tcltest suites (67 tests) and `signoff run`, took 32 min 30 s on 8
-cores on a clean clone, most of it in the idle bench.
+The whole of .ci/run, with the tcltest suites (67 tests) and `signoff run`, took 47 min 29 s on 8
+cores on a clean clone, with two whole-IP runs beside it, most of it in the idle bench (32 min 30 s
+on an otherwise idle machine before the clock generator and modulator changes).
 
 ## Use
 
