@@ -119,7 +119,7 @@ sits inside the cell. The OTA's loop is broken at its inputs by voltage and curr
 
 | Long bench | Time at tt |
 |---|---|
-| idle (50 us, whole IP, in CI) | 33 minutes in CI |
+| idle (50 us, whole IP, in CI) | 33 minutes in CI alone, 45 with two whole-IP runs beside it |
 | sampler (31 us, front end and clocks, make sampler) | 7 minutes |
 | mod_offset (130 us, modulator and clocks, one sample) | 40 minutes with the machine loaded |
 | offset (134 us a sample, front end and clocks, make offset) | 23 minutes alone; 52 to 55 minutes a sample with 8 samples in parallel and 6 other runs on 8 cores |
