@@ -160,6 +160,42 @@ let sel_p1 = (sa + sb) * p1hi
 meas tran perr_int integ perr_p1 from=0 to=10u
 meas tran sel_int integ sel_p1 from=0 to=10u
 
+* reset guard: from a reset control falling below 10 % to the first rail plate control leaving
+* 10 % or 90 % after it, in each handover before RUN drops; a plate kicked while its top plate's
+* reset still conducts loses charge to VCM_IN
+let vhi = 0.9 * v(vdd_src)[0]
+let trans = 0 * v(ap_p)
+foreach plate ap_p ap_n an_p an_n bp_p bp_n bn_p bn_n
+  let x = v($plate)
+  let trans = trans + (x gt vlo) * (x lt vhi)
+end
+let moving = trans gt 0.5
+let tup = ((moving[1,n-1] - moving[0,n-2]) gt 0.5)
+let tnext = time[1,n-1]
+let rguard = 1
+foreach rst rsta rstb
+  let off = vlo - v($rst)
+  let up = ((off[1,n-1] gt 0) - (off[0,n-2] gt 0)) gt 0.5
+  let noff = mean(up) * length(up)
+  let k = 1
+  while k le noff
+    meas tran trf when v($rst)=vlo fall=$&k
+    let later = tup * (tnext gt trf)
+    if trf lt 10u
+      if mean(later) * length(later) gt 0.5
+        meas tran tpm when moving=0.5 rise=1 td=$&trf
+        let first = tpm - trf
+        if first lt 40n
+          if first lt rguard
+            let rguard = first
+          end
+        end
+      end
+    end
+    let k = k + 1
+  end
+end
+
 * chop and frame
 * the first chop period starts with the first frame and the second with the first falling CHOP edge
 meas tran tch1 when v(chop)=vmid rise=1
@@ -186,6 +222,7 @@ let reset_cycles = (tsel1 - trst1) / tcyc
 let idd_ua = abs(iavg) * 1e6
 let plate_err_ns = perr_int * 1e9
 let plate_checked_us = sel_int * 1e6
+let rst_guard_ns = rguard * 1e9
 let hold_max_v = hold_p
 if hold_n gt hold_max_v
   let hold_max_v = hold_n
@@ -205,6 +242,7 @@ echo "reset_cycles = $&reset_cycles"
 echo "idd_ua = $&idd_ua"
 echo "plate_err_ns = $&plate_err_ns"
 echo "plate_checked_us = $&plate_checked_us"
+echo "rst_guard_ns = $&rst_guard_ns"
 echo "hold_max_v = $&hold_max_v"
 .endc
 .end

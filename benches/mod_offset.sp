@@ -67,6 +67,7 @@ rin in_src inn 1k
 
 xdut inp inn vrefp vrefn vcm p1 p1d p2 p2d chop chopb clk mrst ibn1 ibn2 bit vdd 0 brs_modulator
 .include $ROOT/spice/brs_modulator.sp
+.include $ROOT/benches/nominal.spice
 cbit bit 0 20f
 
 .save v(vdd_src) v(clk) v(bit) v(mrst) v(xdut.y1p) v(xdut.y1n)
@@ -112,14 +113,14 @@ set count = "$&ones"
 setplot $tplot
 let ones = $count
 
-* referred to the sense input by the nominal gains, cs1 / cd1 = 1.546 and 13.9 / 1.546 = 8.99 in front
+* referred to the sense input by the nominal gains, Cs1 / Cdac1 and the front gain
 let vref = @vrp[dc] - @vrn[dc]
 let mean = ones / ncyc
 * one count is 563 uV at the sense input, far above the 5 uV the row holds, so the offset adds the
 * first integrator's change over the window, which holds what the count leaves unresolved;
-* cs1 / cint1 = 0.471 from the drawn sizes
-let vos_count_uv = abs((2 * mean - 1) * vref / 1.546 / 8.99) * 1e6
-let vos_abs_uv = abs(((2 * mean - 1) * vref / 1.546 + dy1 / (ncyc * 0.471)) / 8.99) * 1e6
+* Cs1 / Cint1 from the drawn sizes
+let vos_count_uv = abs((2 * mean - 1) * vref / cs_cd1_nom / front_gain_nom) * 1e6
+let vos_abs_uv = abs(((2 * mean - 1) * vref / cs_cd1_nom + dy1 / (ncyc * cs_ci1_nom)) / front_gain_nom) * 1e6
 
 echo "ones = $&ones"
 echo "mean = $&mean"

@@ -1,6 +1,7 @@
 front-end offset at the buffer output over 16 chop periods
 
 .include $ROOT/spice/brs_core.sp
+.include $ROOT/benches/nominal.spice
 .param tcyc = 500n
 
 * supply
@@ -16,6 +17,11 @@ rshunt rail shunt_mid 10m shunt
 lshunt shunt_mid load 0.5n
 rsense_p rail sns_p 20m
 rsense_n load sns_n 20m
+* the load's own decoupling at the end of the trace, 10 uF ceramic with 5 mOhm of ESR; without it
+* the 0.5 nH and the few hundred fF on the load node ring at GHz with almost no damping, and each
+* rail switch edge leaves SNS_N ringing by +-1.5 mV
+cdec_load load load_esr 10u
+resr_load load_esr 0 5m
 
 * reference current and bias
 iref vdd iref 10u
@@ -90,13 +96,13 @@ set num_threads=1
 run
 let vmid = 0.5 * v(chop)[0] + 0.5 * vecmax(v(chop))
 
-* 16 chop periods from the first rising CHOP edge after both pairs are active, referred to the input by the nominal front gain of 13.9 / 1.546 = 8.99
+* 16 chop periods from the first rising CHOP edge after both pairs are active, referred to the input by the nominal front gain
 meas tran tstart when v(chop)=vmid rise=1 td=5u
 let tnext = tstart + 1u
 meas tran tstop when v(chop)=vmid rise=16 td=$&tnext
 let vout = v(outp) - v(outn)
 meas tran vout_avg avg vout from=$&tstart to=$&tstop
-let vos_abs_uv = abs(vout_avg) / 8.99 * 1e6
+let vos_abs_uv = abs(vout_avg) / front_gain_nom * 1e6
 let chop_period_us = (tstop - tstart) / 16 * 1e6
 echo "vos_abs_uv = $&vos_abs_uv"
 echo "chop_period_us = $&chop_period_us"

@@ -18,6 +18,11 @@ rshunt rail shunt_mid 10m shunt
 lshunt shunt_mid load 0.5n
 rsense_p rail sns_p 20m
 rsense_n load sns_n 20m
+* the load's own decoupling at the end of the trace, 10 uF ceramic with 5 mOhm of ESR; without it
+* the 0.5 nH and the few hundred fF on the load node ring at GHz with almost no damping, and each
+* rail switch edge leaves SNS_N ringing by +-1.5 mV
+cdec_load load load_esr 10u
+resr_load load_esr 0 5m
 bload load 0 i = {vsense} / (10m * (1 + 3.9e-3 * (temper - 25)))
 
 * reference current and bias

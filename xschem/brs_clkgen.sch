@@ -141,15 +141,15 @@ C {sky130_stdcells/and2_4.sym} 960 800 0 0 {name=x13 VGND=VSS VNB=VSS VPB=VDD VP
 C {devices/lab_pin.sym} 900 780 0 0 {name=l74 lab=p2df}
 C {devices/lab_pin.sym} 900 820 0 0 {name=l75 lab=r1}
 C {devices/lab_pin.sym} 1020 800 0 1 {name=l76 lab=P2D}
-T {handover window from the start of phi2, about 7 ns} 0 940 0 0 0.25 0.25 {}
+T {handover window from the start of phi2, about 14 ns} 0 940 0 0 0.25 0.25 {}
 T {The window drops every low-voltage control before the state flops change, and holds the makes until the rail switch controls have settled.} 0 1060 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M9 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l77 lab=p2wide_x}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l78 lab=p2late}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l79 lab=VDD}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l80 lab=VDD}
-T {3 ns with 32 fF, 2.5 ns at ff_hot} 30 1045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1000 0 0 {name=M10 L=3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {10 ns with 32 fF (M10 L=10), 8 ns at ff_hot} 30 1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1000 0 0 {name=M10 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 970 0 1 {name=l81 lab=p2wide_x}
 C {devices/lab_pin.sym} 300 1000 0 0 {name=l82 lab=p2late}
 C {devices/lab_pin.sym} 340 1030 0 1 {name=l83 lab=VSS}
@@ -328,57 +328,58 @@ C {devices/lab_pin.sym} 1220 1960 0 0 {name=l196 lab=r1}
 C {devices/lab_pin.sym} 1220 2000 0 0 {name=l197 lab=pbn}
 C {devices/lab_pin.sym} 1220 2040 0 0 {name=l198 lab=steady}
 C {devices/lab_pin.sym} 1340 2000 0 1 {name=l199 lab=RSTB}
-T {rail plates on SNS_N, decoded from the next state and registered on the state's own edge, so that they never glitch or race it} 0 2140 0 0 0.25 0.25 {}
+T {rail plates on SNS_N, decoded from the settled state and registered on e0d, 5 ns after the state's edge, so that they never glitch or race it} 0 2140 0 0 0.25 0.25 {}
+T {The reset switches open at the start of the window; the plates move only after they are off, since a plate kicked while its reset still conducts loses charge to VCM_IN.} 0 2120 0 0 0.15 0.15 {}
 C {sky130_stdcells/inv_1.sym} 0 2200 0 0 {name=x48 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -40 2200 0 0 {name=l200 lab=pa_d}
-C {devices/lab_pin.sym} 40 2200 0 1 {name=l201 lab=pa_dn}
+C {devices/lab_pin.sym} -40 2200 0 0 {name=l200 lab=e0d_x}
+C {devices/lab_pin.sym} 40 2200 0 1 {name=l201 lab=e0d}
 C {sky130_stdcells/inv_1.sym} 320 2200 0 0 {name=x49 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 280 2200 0 0 {name=l202 lab=c3_d}
-C {devices/lab_pin.sym} 360 2200 0 1 {name=l203 lab=c3_dn}
+C {devices/lab_pin.sym} 280 2200 0 0 {name=l202 lab=c3}
+C {devices/lab_pin.sym} 360 2200 0 1 {name=l203 lab=c3n}
 C {sky130_stdcells/and2_1.sym} 640 2200 0 0 {name=x50 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 580 2180 0 0 {name=l204 lab=pa_d}
-C {devices/lab_pin.sym} 580 2220 0 0 {name=l205 lab=c3_d}
-C {devices/lab_pin.sym} 700 2200 0 1 {name=l206 lab=ap_d}
+C {devices/lab_pin.sym} 580 2180 0 0 {name=l204 lab=pa}
+C {devices/lab_pin.sym} 580 2220 0 0 {name=l205 lab=c3}
+C {devices/lab_pin.sym} 700 2200 0 1 {name=l206 lab=ap_dec}
 C {sky130_stdcells/and2_1.sym} 960 2200 0 0 {name=x51 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 900 2180 0 0 {name=l207 lab=pa_d}
-C {devices/lab_pin.sym} 900 2220 0 0 {name=l208 lab=c3_dn}
-C {devices/lab_pin.sym} 1020 2200 0 1 {name=l209 lab=an_d}
+C {devices/lab_pin.sym} 900 2180 0 0 {name=l207 lab=pa}
+C {devices/lab_pin.sym} 900 2220 0 0 {name=l208 lab=c3n}
+C {devices/lab_pin.sym} 1020 2200 0 1 {name=l209 lab=an_dec}
 C {sky130_stdcells/and3_1.sym} 1280 2200 0 0 {name=x52 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1220 2160 0 0 {name=l210 lab=r2}
-C {devices/lab_pin.sym} 1220 2200 0 0 {name=l211 lab=pa_dn}
-C {devices/lab_pin.sym} 1220 2240 0 0 {name=l212 lab=c3_d}
-C {devices/lab_pin.sym} 1340 2200 0 1 {name=l213 lab=bp_d}
+C {devices/lab_pin.sym} 1220 2160 0 0 {name=l210 lab=r3}
+C {devices/lab_pin.sym} 1220 2200 0 0 {name=l211 lab=pan}
+C {devices/lab_pin.sym} 1220 2240 0 0 {name=l212 lab=c3}
+C {devices/lab_pin.sym} 1340 2200 0 1 {name=l213 lab=bp_dec}
 C {sky130_stdcells/and3_1.sym} 1600 2200 0 0 {name=x53 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1540 2160 0 0 {name=l214 lab=r2}
-C {devices/lab_pin.sym} 1540 2200 0 0 {name=l215 lab=pa_dn}
-C {devices/lab_pin.sym} 1540 2240 0 0 {name=l216 lab=c3_dn}
-C {devices/lab_pin.sym} 1660 2200 0 1 {name=l217 lab=bn_d}
+C {devices/lab_pin.sym} 1540 2160 0 0 {name=l214 lab=r3}
+C {devices/lab_pin.sym} 1540 2200 0 0 {name=l215 lab=pan}
+C {devices/lab_pin.sym} 1540 2240 0 0 {name=l216 lab=c3n}
+C {devices/lab_pin.sym} 1660 2200 0 1 {name=l217 lab=bn_dec}
 C {brs_dff.sym} 1920 2200 0 0 {name=x54}
 C {devices/lab_pin.sym} 2010 2200 0 1 {name=l918 lab=VDD}
 C {devices/lab_pin.sym} 2010 2220 0 1 {name=l919 lab=VSS}
-C {devices/lab_pin.sym} 1830 2180 0 0 {name=l218 lab=e0}
-C {devices/lab_pin.sym} 1830 2200 0 0 {name=l219 lab=ap_d}
+C {devices/lab_pin.sym} 1830 2180 0 0 {name=l218 lab=e0d}
+C {devices/lab_pin.sym} 1830 2200 0 0 {name=l219 lab=ap_dec}
 C {devices/lab_pin.sym} 1830 2220 0 0 {name=l220 lab=go}
 C {devices/lab_pin.sym} 2010 2180 0 1 {name=l221 lab=sn_ap}
 C {brs_dff.sym} 2240 2200 0 0 {name=x55}
 C {devices/lab_pin.sym} 2330 2200 0 1 {name=l920 lab=VDD}
 C {devices/lab_pin.sym} 2330 2220 0 1 {name=l921 lab=VSS}
-C {devices/lab_pin.sym} 2150 2180 0 0 {name=l222 lab=e0}
-C {devices/lab_pin.sym} 2150 2200 0 0 {name=l223 lab=an_d}
+C {devices/lab_pin.sym} 2150 2180 0 0 {name=l222 lab=e0d}
+C {devices/lab_pin.sym} 2150 2200 0 0 {name=l223 lab=an_dec}
 C {devices/lab_pin.sym} 2150 2220 0 0 {name=l224 lab=go}
 C {devices/lab_pin.sym} 2330 2180 0 1 {name=l225 lab=sn_an}
 C {brs_dff.sym} 2560 2200 0 0 {name=x56}
 C {devices/lab_pin.sym} 2650 2200 0 1 {name=l922 lab=VDD}
 C {devices/lab_pin.sym} 2650 2220 0 1 {name=l923 lab=VSS}
-C {devices/lab_pin.sym} 2470 2180 0 0 {name=l226 lab=e0}
-C {devices/lab_pin.sym} 2470 2200 0 0 {name=l227 lab=bp_d}
+C {devices/lab_pin.sym} 2470 2180 0 0 {name=l226 lab=e0d}
+C {devices/lab_pin.sym} 2470 2200 0 0 {name=l227 lab=bp_dec}
 C {devices/lab_pin.sym} 2470 2220 0 0 {name=l228 lab=go}
 C {devices/lab_pin.sym} 2650 2180 0 1 {name=l229 lab=sn_bp}
 C {brs_dff.sym} 2880 2200 0 0 {name=x57}
 C {devices/lab_pin.sym} 2970 2200 0 1 {name=l924 lab=VDD}
 C {devices/lab_pin.sym} 2970 2220 0 1 {name=l925 lab=VSS}
-C {devices/lab_pin.sym} 2790 2180 0 0 {name=l230 lab=e0}
-C {devices/lab_pin.sym} 2790 2200 0 0 {name=l231 lab=bn_d}
+C {devices/lab_pin.sym} 2790 2180 0 0 {name=l230 lab=e0d}
+C {devices/lab_pin.sym} 2790 2200 0 0 {name=l231 lab=bn_dec}
 C {devices/lab_pin.sym} 2790 2220 0 0 {name=l232 lab=go}
 C {devices/lab_pin.sym} 2970 2180 0 1 {name=l233 lab=sn_bn}
 T {rail switch controls, high turns a switch on} 0 2340 0 0 0.25 0.25 {}
@@ -493,3 +494,17 @@ C {devices/lab_pin.sym} 360 3000 0 1 {name=l309 lab=CHOPB}
 C {sky130_stdcells/buf_2.sym} 640 3000 0 0 {name=x72 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 600 3000 0 0 {name=l310 lab=fr}
 C {devices/lab_pin.sym} 680 3000 0 1 {name=l311 lab=FRAME}
+T {plate clock e0d: e0 delayed by about 5 ns with 32 fF (M20 L=5), 4 ns at ff_hot} 0 2560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=M19 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=l926 lab=e0d_x}
+C {devices/lab_pin.sym} -20 2640 0 0 {name=l927 lab=e0}
+C {devices/lab_pin.sym} 20 2610 0 1 {name=l928 lab=VDD}
+C {devices/lab_pin.sym} 20 2640 0 1 {name=l929 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 320 2640 0 0 {name=M20 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 2610 0 1 {name=l930 lab=e0d_x}
+C {devices/lab_pin.sym} 300 2640 0 0 {name=l931 lab=e0}
+C {devices/lab_pin.sym} 340 2670 0 1 {name=l932 lab=VSS}
+C {devices/lab_pin.sym} 340 2640 0 1 {name=l933 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 2640 0 0 {name=XC10 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 640 2610 0 0 {name=l934 lab=e0d_x}
+C {devices/lab_pin.sym} 640 2670 0 0 {name=l935 lab=VSS}
