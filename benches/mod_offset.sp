@@ -71,6 +71,9 @@ xdut inp inn vrefp vrefn vcm p1 p1d p2 p2d chop chopb clk mrst ibn1 ibn2 bit vdd
 cbit bit 0 20f
 
 .save v(vdd_src) v(clk) v(bit) v(mrst) v(xdut.y1p) v(xdut.y1n)
+* Gear integration, as in the offset deck: the trapezoidal rule rings on switch edges that it
+* crosses in one step, and the charge left on floating nodes then changes from cycle to cycle
+.option method=gear
 .tran 0.5n 130.3u 0 20n
 
 .control

@@ -89,6 +89,10 @@ cload_frame frame 0 20f
 cload_rail_ok rail_ok 0 20f
 
 .save v(chop) v(outp) v(outn)
+* Gear integration: with the trapezoidal rule the simulator crosses each reset edge in one step
+* of about 1 ns and rings, and the charge left on the floating top plates then changes by hundreds
+* of uV from cycle to cycle (doc/notes/offset_sampling.rst)
+.option method=gear
 .tran 0.5n 134u 0 20n
 
 .control

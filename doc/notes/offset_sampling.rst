@@ -1,0 +1,44 @@
+Offset at the sampling instant
+==============================
+
+The offset bench with mismatch gave 0.75 to 217.9 uV over 8 samples at tt, where the buffer's own
+offset should have been chopped away. Copies of the offset deck, cut to 46 us (four chop periods)
+and saving the buffer inputs, the top and bottom plates of pair A, VCM_IN, the reset and select
+controls, the rail-switch gates and both sense lines, were run at tt with mismatch seeds 1 to 4.
+Each was read cycle by cycle at the end of the select phase.
+
+Three faults were found, one after the other.
+
+The bench's sense line rang
+---------------------------
+
+The deck put the shunt's 0.5 nH between the shunt and the load node, where SNS_N is tapped, and the
+load node held only the sink's drain and the sense line. That LC rang at GHz with almost no damping,
+and each rail-switch edge left SNS_N ringing by +-1.5 mV, which the flying capacitors sampled. Any
+load on this rail has its own decoupling, so the offset and sampler decks now put 10 uF with 5 mOhm
+of ESR on the load node; the largest swing between the sense lines over a cycle then fell to 40 uV.
+
+The plates moved while the resets still conducted
+-------------------------------------------------
+
+The rail plates changed about 1 ns after RSTA or RSTB fell. A rail switch turning off kicks its
+bottom plate, and through the 10 pF the top plate moved by 75 mV while its reset switch still
+conducted, so part of the kick went into VCM_IN (which jumped by 8 mV) and did not come back when the
+other rail switch closed. The plate flip-flops of brs_clkgen are now clocked on e0 delayed by about
+5 ns and decode the settled state, and the handover window is widened from about 7 to 14 ns, so
+that the select still closes after the last plate has moved. The clkgen bench prints the time from
+a reset control falling below 10 % to the first plate control moving (clkgen_rst_guard, at least
+3 ns): 0.31 ns before the change, and 5.10 ns at tt, 8.20 ns at ss_cold and 4.21 ns at ff_hot after
+it (`signoff sim signoff/bafrailsense.toml clkgen`).
+
+The integrator rang on the reset edge
+-------------------------------------
+
+With both changes, seeds 2 and 3 held the same value on each pair from cycle to cycle, but seeds 1
+and 4 still jumped between cycles, by up to 800 uV at the buffer inputs. The saved time points showed
+why: the simulator crossed each reset edge in a single step of about 1 ns, the reset control then
+rang from -0.08 to +0.07 V on the following points, and the charge left on the floating top plates
+depended on where that step fell. The same seed 4 with `method=gear` gave -220 and -198 uV on the two
+pairs in both chop phases over 22 us. The offset deck now uses gear integration.
+
+The figures of the 8 samples after these changes are in the README, with the run that made them.
