@@ -42,9 +42,18 @@ Findings from the project's own runs
 ==== ======== ================================================================ ====================================================== ===================================================
 Id   Severity Failing case                                                     Fix                                                    Run, and whether it exists
 ==== ======== ================================================================ ====================================================== ===================================================
-P1   high     rail-plate flip-flops raced the pair state, pair B never sampled plate states decoded from the next state, registered   clkgen_plates at every corner, and a planted fault
-              and the front end passed 0.33 of the sense voltage               on the state's own clock                               inverting the plate CHOP decode; built, met
-P2   high     5.13 V drain to body on a 1.8 V PMOS of brs_railok, rail first   one device in each current source, no floating nodes   startup, rail first; deck built, outside CI, not rerun
+P1   high     rail-plate flip-flops raced the pair state, pair B never sampled plate states decoded from the state and registered     clkgen_plates at every corner, and a planted fault
+              and the front end passed 0.33 of the sense voltage               after it settles (see P5)                              inverting the plate CHOP decode; built, met
+P2   high     5.13 V drain to body on a 1.8 V PMOS of brs_railok, rail first   one device in each current source, no floating nodes   startup, both orders at tt; run, the railok stack no
+                                                                                                                                      longer appears (see P7)
 P3   high     first integrator lost 11.6 % of its state at each chop edge,     input chopper turns on the fall of P2, while the       mod_offset at tt; deck built, outside CI
               31.7 uV at the sense input with the input shorted                summing nodes sit at virtual ground
+P4   high     offset bench: 0.5 nH between shunt and SNS_N tap rang at GHz     10 uF with 5 mOhm ESR on the load node, as any load    offset deck with 8 samples; outside CI, run at tt
+              with no damping, +-1.5 mV on SNS_N sampled by the plates         on this rail has
+P5   high     rail plates moved 0.3 ns after the top-plate resets opened; the  plate flip-flops clocked 5 ns after the state edge,    clkgen_rst_guard at every corner (at least 3 ns);
+              kick passed through the resets into VCM_IN                       handover window widened to 14 ns                       built, met
+P6   high     trapezoidal integration crossed each reset edge in one 1 ns      gear integration in the offset and mod_offset decks    offset, 8 samples at tt; outside CI
+              step and rang; top-plate charge changed by up to 800 uV a cycle
+P7   high     3.04 V gate to source in the kit nand2 x16 of brs_clkgen: the    not resolved; the kit's cell netlists carry no         startup, both orders at tt; row open
+              kit netlist leaves its stack node without junction capacitance   junction areas (doc/notes/kit_cell_stack_node.rst)
 ==== ======== ================================================================ ====================================================== ===================================================
