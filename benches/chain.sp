@@ -43,7 +43,9 @@ cbit bit 0 20f
 cframe frame 0 20f
 
 .save v(vdd_s) v(clk) v(bit) v(xdut.mrst) v(xdut.bop) v(xdut.bon) v(xdut.chop) v(xdut.sink_en) v(sns_p) v(sns_n)
-.tran 0.5n 178u 0 20n
+* to 179 us, so that the sink-on window (6 to 14 us after SINK_EN rises at about 164.5 us) ends
+* inside the run; at 178 us it was cut 0.5 us short and no longer spanned a chop period
+.tran 0.5n 179u 0 20n
 
 .control
 set num_threads=1
