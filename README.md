@@ -42,37 +42,48 @@ Whole-IP figures, schematic transistors, from the runs named in the last column.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| idle_core, typical VDD current with the sink off | 800 uA | 561.6 uA | idle bench at tt in CI (`signoff run`), averaged over 36 to 50 us |
-| idle_rail, typical rail current with the sink off | 50 uA | 6.57 uA | same run |
-| offset, input-referred, untrimmed | 25 uV | 0.75 to 217.9 uV over 8 samples at tt, 2 outside, not met (referred by 8.74) | `signoff sim benches/long.toml offset --corner tt` |
-| mod_offset, modulator input offset at the sense input (project row) | 5 uV | 4.80 uV at tt without mismatch (31.7 uV before the input chopper moved) | `signoff sim benches/long.toml mod_offset --corner tt --samples 0` |
-| front-end gain, sense input to the buffer output that phi1 leaves on Cs1 | 13.9 / (Cs1 / Cdac1) = 8.99 | 9.03 at tt (8.83 averaged over a chop period, 0.871 at the buffer inputs), 9.41 at ss_cold, 9.03 at ff_hot | `signoff sim benches/long.toml sampler --corner X` |
-| startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 2.89 V, gate to source of an NMOS in a kit nand2_1 of brs_clkgen, rail first, not met (5.13 V in brs_railok before its fix) | startup bench, development run at tt, rail first |
-| startup_valid, time to a valid bitstream | 50 us | 13.8 us, rail first (not reached by 140 us before the rail-plate fix) | same run, tcl/tvalid.tcl by hand on its startup.txt |
+| mean_20mv_tt, bitstream mean at 20 mV over 256 cycles from MRST | +-1.5 %FS | 0.64062 (164 of 256) at 19.845 mV, 0.81 %FS, met; brs_clkgen before its plate-timing change | `signoff sim benches/long.toml chain --corner tt` (make chain), development run |
+| chain_high at 60 mV (project row) | +-3 %FS | 2.43 %FS; first integrator 0.441 to 1.551 V, over the 1.5 V of chain_high_y1_high; second 0.66 to 1.20 V; same brs_clkgen | `signoff sim benches/long.toml chain_high --corner tt`, development run |
+| idle_core, typical VDD current with the sink off | 800 uA | 561.96 uA | idle bench at tt in CI (`signoff run`), averaged over 36 to 50 us |
+| idle_rail, typical rail current with the sink off | 50 uA | 6.574 uA | same run |
+| offset, input-referred, untrimmed | 25 uV | 0.97 to 5.63 uV over samples 1 to 4 at tt (gear integration, current brs_clkgen, load decoupled); samples 5 to 8 were stopped to free cores for the chain run, so the row stays open | `signoff sim benches/long.toml offset --corner tt --samples 8`, development run |
+| mod_offset, modulator input offset at the sense input (project row) | 5 uV | 4.80 uV at tt without mismatch, with trapezoidal integration; the deck now uses gear integration and has not been rerun | `signoff sim benches/long.toml mod_offset --corner tt --samples 0` |
+| front-end gain, sense input to the buffer output that phi1 leaves on Cs1 | 13.9 / (Cs1 / Cdac1) = 8.99 | 8.93 at tt (8.67 averaged over a chop period, 0.855 at the buffer inputs) with the current brs_clkgen and the load decoupled; 9.41 at ss_cold and 9.03 at ff_hot before those changes | `signoff sim benches/long.toml sampler --corner X` |
+| startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 3.04 V with VDD first, 2.97 V with the rail first, gate to source of an NMOS in the kit nand2_1 x16 of brs_clkgen, not met; brs_clkgen before its plate-timing change | `signoff sim benches/long.toml startup --corner tt --at rail_first=0,1`, development run |
+| startup_valid, time to a valid bitstream | 50 us | 13.76 us in both orders, met at tt; same run | same run |
+
+The chain run's calibration step, 129.8 uV against the 200 uV that 20 mA gives on 10 mOhm, is not a
+figure: its sink-on window ran 0.5 us past the end of the run and no longer spanned a chop period.
+The chain deck now runs to 179 us.
 
 ## Status
 
 Every block exists at transistor level: the leaf cells as xschem schematics, the levels above as
 SPICE (spice/brs_core.sp, spice/brs_modulator.sp, spice/bafrailsense.sp), and the calibration
 sequencer as SystemVerilog (rtl/brs_seq.sv), which runs inside ngspice through d_cosim with Icarus
-and drives the analog through kit buffers. The whole IP is assembled and runs in the idle and startup
-decks, and no run of the chain deck has completed yet. The whole-IP transients are slow: with about 1400 transistors, 660 of them in
-the clock generator, ngspice needs 30 to 50 s per simulated microsecond when the machine is loaded,
-so a 256-cycle chain run takes over two and a half hours a corner. The chain, offset and startup benches are
-therefore make targets (benches/long.toml) and not part of CI, and their rows stay in
-signoff/pending with the figures of their last runs.
+and drives the analog through kit buffers. The whole-IP transients are slow: with about 1400
+transistors, 660 of them in the clock generator, ngspice needs about 50 s of one core per simulated
+microsecond, so a 256-cycle chain run takes about three hours a corner. The chain, offset and
+startup benches are therefore make targets (benches/long.toml) and not part of CI, and their rows
+stay in signoff/pending with the figures of their last runs. Only the typical corner has been run.
 
 The first whole-IP runs found the front end passing only 0.33 of the sense voltage to the buffer
 inputs. The clock generator's rail-plate flip-flops raced the pair state, so pair B never sampled
-(doc/notes/clock_and_rail.rst). With the fix the buffer output that phi1 leaves on Cs1 is 9.03
-times the sense voltage at tt, and Cs1 / Cdac1 is set to 1.546 so that the chain's product is
-13.9. The clkgen bench now checks every rail plate in phi1. A startup run at tt with the rail first
-then reached a valid bitstream 13.8 us after power-up. The first integrator lost part of its state
-at every chop edge, which gave the modulator an offset of 31.7 uV at the sense input; its input
-chopper now turns in the gap before phi1 (doc/notes/modulator_offset.rst). The rail detector's
-current sources no longer leave floating nodes at power-up, but the startup stress row still fails
-on an inner node of a kit cell, and the buffer-output offset with mismatch reaches 218 uV. Both are
-open in signoff/pending.
+(doc/notes/clock_and_rail.rst). With that fixed and Cs1 / Cdac1 set to 1.546, the chain at tt gave
+0.81 %FS at 20 mV and a valid bitstream 13.76 us after power-up in either order. The first
+integrator lost part of its state at every chop edge, which gave the modulator an offset of 31.7 uV
+at the sense input; its input chopper now turns in the gap before phi1
+(doc/notes/modulator_offset.rst).
+
+The offset with mismatch, 0.75 to 218 uV before, had three causes (doc/notes/offset_sampling.rst):
+the offset bench's load node rang with the shunt's 0.5 nH, the rail plates moved 0.3 ns after the
+top-plate resets opened, and trapezoidal integration rang on the reset edges. The offset and sampler
+decks now decouple the load, brs_clkgen moves the plates 5 ns after the resets open (clkgen_rst_guard,
+at least 3 ns at every corner), and the offset and mod_offset decks use gear integration. The chain,
+chain_high and startup figures above come from runs started before the brs_clkgen change.
+
+The startup stress row fails on the inner node of a kit nand2, which the kit's cell netlists leave
+without junction capacitance (doc/notes/kit_cell_stack_node.rst); it is open in signoff/pending.
 
 ## Leaf cells
 
@@ -89,7 +100,7 @@ column gives the worst over tt, ss_cold and ff_hot from `signoff run`, where a r
 | brs_ota | two-stage Miller OTA with CMFB, both integrators | pm_ota | 71.9 / 74.6 deg, 75.1 dB, 20.1 MHz, 109 uA; second integrator at 7 uA bias 81.7 / 75.7 deg | 65.2 / 60.0 deg, 14.2 MHz at ff_hot |
 | brs_chop, brs_sw_mid, brs_sw_cs, brs_sw_hold | first-integrator chopper, low-threshold transmission gates, plate hold | switch | settling 10.1 ns over 0.4 to 1.4 V, hold 84 uA at 0.1 V | 13.0 ns at ss_cold |
 | brs_sarm, brs_dac | StrongARM with NOR latch, reference switches | sarm | 0.61 ns decision for 1 mV | 1.08 ns at ss_cold |
-| brs_clkgen, brs_dff | non-overlapping phases, pair select, rail controls, CHOP, FRAME; flip-flop with loaded latch nodes | clkgen | 3.3 / 3.6 ns non-overlap, 2.4 ns break-before-make, 8.001 us CHOP and 8.000 us FRAME, rail plates 0 ns in error over 3.9 us of phi1 | 1.7 ns non-overlap and 1.9 ns break-before-make at ff_hot |
+| brs_clkgen, brs_dff | non-overlapping phases, pair select, rail controls, CHOP, FRAME; flip-flop with loaded latch nodes | clkgen | 3.3 / 3.9 ns non-overlap, 2.3 ns break-before-make, 8.001 us CHOP and 8.000 us FRAME, rail plates 0 ns in error over 3.9 us of phi1, plates move 5.1 ns after a reset opens | 1.9 ns non-overlap, 1.7 ns break-before-make and a 4.2 ns reset guard at ff_hot |
 | brs_railok | rail detector with hysteresis, RAIL_OK on VDD | railok | trips 2.20 to 2.23 V rising, 1.94 to 1.96 V falling, 8 samples | 1.74 to 2.45 V |
 | brs_lshift, brs_lshift_on, brs_railsw | rail-referenced level shifters and gate drivers, rail switch | railsw | plate settles in 54 to 62 ns, switches come up in their power-up state | 66 ns |
 | brs_seq (SystemVerilog, d_cosim) | windows, GAIN from accumulated running counts, READ, RAIL_OK handling | seq_smoke | READ 24 and GAIN 4288 for 3/8 and 5/8 bit patterns, both flags cleared when RAIL_OK falls in a reading window | logic, tt only |
@@ -122,14 +133,14 @@ sits inside the cell. The OTA's loop is broken at its inputs by voltage and curr
 | idle (50 us, whole IP, in CI) | 33 minutes in CI alone, 45 with two whole-IP runs beside it |
 | sampler (31 us, front end and clocks, make sampler) | 7 minutes |
 | mod_offset (130 us, modulator and clocks, one sample) | 40 minutes with the machine loaded |
-| offset (134 us a sample, front end and clocks, make offset) | 23 minutes alone; 52 to 55 minutes a sample with 8 samples in parallel and 6 other runs on 8 cores |
-| startup (140 us, whole IP, make startup) | 93 minutes of simulation and 35 of the stress helper with the machine loaded |
-| chain (178 us, whole IP, make chain) | not measured; no run has completed |
-| chain_high (162 us, whole IP, make chain-high) | not measured; no run has completed |
+| offset (134 us a sample, front end and clocks, make offset) | 39 to 41 minutes a sample, 4 samples in parallel with 3 other runs, with gear integration (23 minutes alone with trapezoidal integration) |
+| startup (140 us, whole IP, make startup) | 136 minutes a run with the stress helper, both orders in parallel with 3 to 9 other runs |
+| chain (178 us, whole IP, make chain; now 179 us) | 167 minutes with 5 to 11 other runs on 8 cores |
+| chain_high (162 us, whole IP, make chain-high) | 159 minutes with 5 to 11 other runs on 8 cores |
 
-The whole of .ci/run, with the tcltest suites (67 tests) and `signoff run`, took 47 min 29 s on 8
-cores on a clean clone, with two whole-IP runs beside it, most of it in the idle bench (32 min 30 s
-on an otherwise idle machine before the clock generator and modulator changes).
+The whole of .ci/run, with the tcltest suites (67 tests) and `signoff run`, took 38 min 43 s on 8
+cores on a clean clone of the commit before this README's last edit, with a whole-IP chain run and
+four offset runs beside it for part of the time; most of it is the idle bench.
 
 ## Use
 
