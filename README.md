@@ -42,7 +42,7 @@ Whole-IP figures, schematic transistors, from the runs named in the last column.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| mean_20mv_tt, bitstream mean at 20 mV over 256 cycles from MRST | +-1.5 %FS | 0.64062 (164 of 256) at 19.845 mV, 0.81 %FS, met; brs_clkgen before its plate-timing change | `signoff sim benches/long.toml chain --corner tt` (make chain), development run |
+| mean_20mv_tt, bitstream mean at 20 mV over 256 cycles from MRST | +-1.5 %FS | 0.64062 (164 of 256) at 19.845 mV, 0.81 %FS, met, both with brs_clkgen before its plate-timing change and with the current one (deck then ending at 178 us) | `signoff sim benches/long.toml chain --corner tt` (make chain), development run |
 | chain_high at 60 mV (project row) | +-3 %FS | 2.43 %FS; first integrator 0.441 to 1.551 V, over the 1.5 V of chain_high_y1_high; second 0.66 to 1.20 V; same brs_clkgen | `signoff sim benches/long.toml chain_high --corner tt`, development run |
 | idle_core, typical VDD current with the sink off | 800 uA | 561.96 uA | idle bench at tt in CI (`signoff run`), averaged over 36 to 50 us |
 | idle_rail, typical rail current with the sink off | 50 uA | 6.574 uA | same run |
@@ -52,8 +52,8 @@ Whole-IP figures, schematic transistors, from the runs named in the last column.
 | startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 3.04 V with VDD first, 2.97 V with the rail first, gate to source of an NMOS in the kit nand2_1 x16 of brs_clkgen, not met; brs_clkgen before its plate-timing change | `signoff sim benches/long.toml startup --corner tt --at rail_first=0,1`, development run |
 | startup_valid, time to a valid bitstream | 50 us | 13.76 us in both orders, met at tt; same run | same run |
 
-The chain run's calibration step, 129.8 uV against the 200 uV that 20 mA gives on 10 mOhm, is not a
-figure: its sink-on window ran 0.5 us past the end of the run and no longer spanned a chop period.
+The chain runs' calibration steps, 129.8 and 127.2 uV against the 200 uV that 20 mA gives on 10 mOhm, are not
+figures: their sink-on window ran 0.5 us past the end of the run and no longer spanned a chop period.
 The chain deck now runs to 179 us.
 
 ## Status
@@ -79,8 +79,8 @@ The offset with mismatch, 0.75 to 218 uV before, had three causes (doc/notes/off
 the offset bench's load node rang with the shunt's 0.5 nH, the rail plates moved 0.3 ns after the
 top-plate resets opened, and trapezoidal integration rang on the reset edges. The offset and sampler
 decks now decouple the load, brs_clkgen moves the plates 5 ns after the resets open (clkgen_rst_guard,
-at least 3 ns at every corner), and the offset and mod_offset decks use gear integration. The chain,
-chain_high and startup figures above come from runs started before the brs_clkgen change.
+at least 3 ns at every corner), and the offset and mod_offset decks use gear integration. The chain_high
+and startup figures above come from runs started before the brs_clkgen change; the chain ran with both.
 
 The startup stress row fails on the inner node of a kit nand2, which the kit's cell netlists leave
 without junction capacitance (doc/notes/kit_cell_stack_node.rst); it is open in signoff/pending.
