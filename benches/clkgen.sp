@@ -173,6 +173,7 @@ let moving = trans gt 0.5
 let tup = ((moving[1,n-1] - moving[0,n-2]) gt 0.5)
 let tnext = time[1,n-1]
 let rguard = 1
+let nguard = 0
 foreach rst rsta rstb
   let off = vlo - v($rst)
   let up = ((off[1,n-1] gt 0) - (off[0,n-2] gt 0)) gt 0.5
@@ -186,6 +187,7 @@ foreach rst rsta rstb
         meas tran tpm when moving=0.5 rise=1 td=$&trf
         let first = tpm - trf
         if first lt 40n
+          let nguard = nguard + 1
           if first lt rguard
             let rguard = first
           end
@@ -222,6 +224,10 @@ let reset_cycles = (tsel1 - trst1) / tcyc
 let idd_ua = abs(iavg) * 1e6
 let plate_err_ns = perr_int * 1e9
 let plate_checked_us = sel_int * 1e6
+* no handover measured reads 0, so an empty check cannot pass
+if nguard lt 1
+  let rguard = 0
+end
 let rst_guard_ns = rguard * 1e9
 let hold_max_v = hold_p
 if hold_n gt hold_max_v
@@ -243,6 +249,7 @@ echo "idd_ua = $&idd_ua"
 echo "plate_err_ns = $&plate_err_ns"
 echo "plate_checked_us = $&plate_checked_us"
 echo "rst_guard_ns = $&rst_guard_ns"
+echo "rst_guard_count = $&nguard"
 echo "hold_max_v = $&hold_max_v"
 .endc
 .end
