@@ -3,8 +3,8 @@ brs_seq co-simulation smoke test, 64-cycle windows and a lost rail
 .include $ROOT/build/rtl/seq_path_w6.spice
 .include $ROOT/spice/brs_seq_cosim.spice
 
-* supply
-vsup vdd_src 0 {vdd}
+* supply ramp
+vsup vdd_src 0 pwl(0 0 200n {vdd})
 rsup vdd_src vdd 1
 cdec vdd 0 100p
 
@@ -12,11 +12,6 @@ cdec vdd 0 100p
 vclk clkb_src 0 pulse({vdd} 0 0 2n 2n 248n 500n)
 rclk clkb_src clkb 50
 xclkdrv clkb 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
-
-* frame as from the clock generator, high across edges 1, 17, 33 and so on
-vframe frame_src 0 pulse(0 {vdd} 251n 2n 2n 498n 8u)
-rframe frame_src frame_in 50
-xframedrv frame_in 0 0 vdd vdd frame sky130_fd_sc_hd__buf_2
 
 * bitstream, 5 ns after the clock as from a register
 * sink off: ones after edges 1 to 3 of every 8 (mean 3/8)
@@ -27,11 +22,13 @@ vbiton on_src 0 pulse(0 {vdd} 506n 2n 2n 2498n 4u)
 ron on_src bit_on 50
 xbitmux bit_off bit_on sink_en 0 0 vdd vdd bit sky130_fd_sc_hd__mux2_1
 
-* reset released at 1.2 us, rail lost from 215 to 225 us inside the third reading window
+* reset released at 1.2 us, rail lost from 215 to 226 us inside the third reading window
+* the recalibration after the loss starts its windows at a pattern phase that the GAIN row's 4288
+* depends on, so the return time is part of that figure
 vrst rst_src 0 pwl(0 0 1.2u 0 1.202u {vdd})
 rrst rst_src rst_in 50
 xrstdrv rst_in 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
-vrail rail_src 0 pwl(0 0 0.6u 0 0.602u {vdd} 215u {vdd} 215.002u 0 225u 0 225.002u {vdd})
+vrail rail_src 0 pwl(0 0 0.6u 0 0.602u {vdd} 215u {vdd} 215.002u 0 226u 0 226.002u {vdd})
 rrail rail_src rail_in 50
 xraildrv rail_in 0 0 vdd vdd rail_ok sky130_fd_sc_hd__buf_2
 vreq req_src 0 0
@@ -39,7 +36,7 @@ rreq req_src req_in 50
 xreqdrv req_in 0 0 vdd vdd cal_req sky130_fd_sc_hd__buf_2
 
 xseq clk rst_n rail_ok cal_req bit frame run hold mrst sink_en cal_busy gain_valid read_valid
-+ vdd 0 brs_seq_cosim
++ next_rsta next_rstb next_chop vdd 0 brs_seq_cosim
 
 * loads, one gate input and its wire
 crun run 0 20f
@@ -49,15 +46,20 @@ csink sink_en 0 20f
 cbusy cal_busy 0 20f
 cgainv gain_valid 0 20f
 creadv read_valid 0 20f
+cframe frame 0 20f
+cnext_rsta next_rsta 0 20f
+cnext_rstb next_rstb 0 20f
+cnext_chop next_chop 0 20f
 
+.options klu
 .save v(vdd_src) v(rst_n) v(frame) v(run) v(hold) v(mrst) v(sink_en) v(cal_busy) v(gain_valid)
-+ v(read_valid)
-.tran 10n 350u
++ v(read_valid) v(next_rsta) v(next_rstb) v(next_chop)
+.tran 10n 350u uic
 
 .control
 set num_threads=1
 run
-let vmid = 0.5 * v(vdd_src)[0]
+let vmid = 0.5 * v(vdd_src)[length(v(vdd_src)) - 1]
 let tcyc = 500n
 
 * start-up
@@ -70,10 +72,31 @@ let run_cycles = (trun - trst) / tcyc
 let hold_skew_ns = abs(thold - trun) * 1e9
 let first_frame_ns = (tmrst0 - tframe0) * 1e9
 
-* first window reset, inside the cycle before its frame
+* cycle state: reset-only cycles after RUN, then the pairs alternating, chop and frame every 16
+meas tran tprep when v(next_rsta)=vmid rise=1
+meas tran tact when v(next_rsta)=vmid fall=1 td=tprep
+meas tran tfr1 when v(frame)=vmid rise=1
+meas tran tfr2 when v(frame)=vmid rise=2
+meas tran tfr1f when v(frame)=vmid fall=1
+meas tran tch1 when v(next_chop)=vmid rise=1
+meas tran tch2 when v(next_chop)=vmid rise=2
+meas tran tchf when v(next_chop)=vmid fall=1
+meas tran tb1 when v(next_rstb)=vmid fall=1 td=tact
+meas tran tb2 when v(next_rstb)=vmid fall=2 td=tact
+let reset_cycles = (tact - tprep) / tcyc
+let start_cycles = (tprep - trun) / tcyc
+let frame_period_us = (tfr2 - tfr1) * 1e6
+let frame_cycles = (tfr1f - tfr1) / tcyc
+let chop_period_us = (tch2 - tch1) * 1e6
+let chop_high_cycles = (tchf - tch1) / tcyc
+let chop_frame_cycles = (tch1 - tfr1) / tcyc
+let pair_period_cycles = (tb2 - tb1) / tcyc
+
+* first window reset, set up with the FRAME of the window's first cycle
 meas tran tmr when v(mrst)=vmid rise=1 td=trun
 meas tran tmf when v(mrst)=vmid fall=1 td=tmr
-meas tran tfr when v(frame)=vmid rise=1 td=tmr
+let tmr_early = tmr - 100n
+meas tran tfr when v(frame)=vmid rise=1 td=$&tmr_early
 let mrst_width_ns = (tmf - tmr) * 1e9
 let mrst_frame_ns = (tmf - tfr) * 1e9
 
@@ -116,6 +139,14 @@ end
 let gain_counts = gain_word / 256
 
 echo "run_cycles = $&run_cycles"
+echo "reset_cycles = $&reset_cycles"
+echo "start_cycles = $&start_cycles"
+echo "frame_period_us = $&frame_period_us"
+echo "frame_cycles = $&frame_cycles"
+echo "chop_period_us = $&chop_period_us"
+echo "chop_high_cycles = $&chop_high_cycles"
+echo "chop_frame_cycles = $&chop_frame_cycles"
+echo "pair_period_cycles = $&pair_period_cycles"
 echo "hold_skew_ns = $&hold_skew_ns"
 echo "first_frame_ns = $&first_frame_ns"
 echo "mrst_width_ns = $&mrst_width_ns"

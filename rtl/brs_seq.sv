@@ -10,7 +10,6 @@ module brs_seq #(
     input  logic        rail_ok,
     input  logic        cal_req,
     input  logic        bit_in,
-    input  logic        frame,
     output logic        run,
     output logic        hold,
     output logic        mrst,
@@ -19,10 +18,15 @@ module brs_seq #(
     output logic [17:0] gain,
     output logic        gain_valid,
     output logic [17:0] read,
-    output logic        read_valid
+    output logic        read_valid,
+    output logic        frame,
+    output logic        next_rst_a,
+    output logic        next_rst_b,
+    output logic        next_chop
 );
 
   localparam int PERIOD = 16;
+  localparam int PREP_CYCLES = 2;
   localparam int WIN_PERIODS = (1 << WIN_LOG2) / PERIOD;
   localparam int GUARD_PERIODS = GUARD_CYCLES / PERIOD;
   localparam int COUNT_W = WIN_LOG2 + 1;
@@ -117,6 +121,49 @@ module brs_seq #(
       start_left = succ_left;
     end
   end
+
+  // cycle state for the clock generator, which takes it at the handover half a cycle later
+  // both reset lines high is a reset-only cycle, one high selects the other pair, none holds
+  logic [3:0] chop_count;
+  logic [1:0] prep;
+
+  wire starting = rail_good && act == HOLDING && hold_count == HOLD_W'(HOLD_CYCLES - 1);
+  wire [3:0] chop_next = chop_count + 1'b1;
+
+  always_ff @(posedge clk or negedge rst_i_n)
+    if (!rst_i_n) begin
+      next_rst_a <= 1'b0;
+      next_rst_b <= 1'b0;
+      next_chop  <= 1'b0;
+      frame      <= 1'b0;
+      chop_count <= '0;
+      prep       <= '0;
+    end else if (!rail_good || (act == HOLDING && !starting)) begin
+      next_rst_a <= 1'b0;
+      next_rst_b <= 1'b0;
+      next_chop  <= 1'b0;
+      frame      <= 1'b0;
+      chop_count <= '0;
+      prep       <= '0;
+    end else if (starting) begin
+      next_rst_a <= 1'b1;
+      next_rst_b <= 1'b1;
+      prep       <= 2'(PREP_CYCLES - 1);
+    end else if (prep != 0) begin
+      prep <= prep - 1'b1;
+    end else if (next_rst_a && next_rst_b) begin
+      // first active cycle, pair A, opens the first chop period
+      next_rst_a <= 1'b0;
+      frame      <= 1'b1;
+      chop_count <= '0;
+      next_chop  <= 1'b0;
+    end else begin
+      next_rst_a <= next_rst_b;
+      next_rst_b <= next_rst_a;
+      chop_count <= chop_next;
+      frame      <= chop_next == 0;
+      next_chop  <= chop_next[3];
+    end
 
   // plain always, because always_ff may not hold the $display lines
   always @(posedge clk or negedge rst_i_n)
