@@ -72,17 +72,36 @@ cchopb chopb 0 150f
 
 .control
 set num_threads=1
+
+* first with the 20 ns step limit of the whole-IP benches, for the cost and the plate states
 run
 rusage all
+let vmid = 0.5 * v(vdd_src)[length(v(vdd_src)) - 1]
+let steady = (time gt 5u) * (time le 9u)
+let points_per_cycle = mean(steady) * length(steady) / 8
+let chp = v(chop) gt vmid
+let sa = v(sela) gt vmid
+let sb = v(selb) gt vmid
+let want_ap = sa * chp
+let want_an = sa * (1 - chp)
+let want_bp = sb * chp
+let want_bn = sb * (1 - chp)
+let perr = abs((v(ap_n) gt vmid) - want_ap) + abs((v(ap_p) gt vmid) - 1 + want_ap)
+let perr = perr + abs((v(an_n) gt vmid) - want_an) + abs((v(an_p) gt vmid) - 1 + want_an)
+let perr = perr + abs((v(bp_n) gt vmid) - want_bp) + abs((v(bp_p) gt vmid) - 1 + want_bp)
+let perr = perr + abs((v(bn_n) gt vmid) - want_bn) + abs((v(bn_p) gt vmid) - 1 + want_bn)
+let perr_p1 = perr * (v(p1) gt vmid)
+meas tran perr_coarse integ perr_p1 from=0 to=10.3u
+set points = "$&points_per_cycle"
+set coarse_err = "$&perr_coarse"
+
+* then with 0.5 ns steps, so that gaps of a few ns are resolved
+tran 0.5n 10.5u 0 0.5n uic
 let vdd_end = v(vdd_src)[length(v(vdd_src)) - 1]
 let vlo = 0.1 * vdd_end
 let vmid = 0.5 * vdd_end
 let vhi = 0.9 * vdd_end
 let tcyc = 500n
-
-* own time points per clock cycle, eight steady cycles
-let steady = (time gt 5u) * (time le 9u)
-let points_per_cycle = mean(steady) * length(steady) / 8
 
 * state line arrival after the clock
 meas tran tclk when v(clk)=vmid rise=3
@@ -262,6 +281,10 @@ let bbm_rail_ns = bbm * 1e9
 let bbm_sel_ns = bbmsel * 1e9
 let idd_ua = abs(iavg) * 1e6
 let plate_err_ns = perr_int * 1e9
+let coarse_err = $coarse_err
+if coarse_err gt perr_int
+  let plate_err_ns = coarse_err * 1e9
+end
 let plate_checked_us = sel_int * 1e6
 * no handover measured reads 0 as well
 if nguard lt 1
@@ -286,6 +309,6 @@ echo "chop_edges = $&chop_edges"
 echo "hold_max_v = $&hold_max_v"
 echo "hold_p_min_v = $&hold_p_min"
 echo "idd_ua = $&idd_ua"
-echo "points_per_cycle = $&points_per_cycle"
+echo "points_per_cycle = $points"
 .endc
 .end
