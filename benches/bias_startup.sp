@@ -1,13 +1,14 @@
 bias start-up with the supply ramp
 .param t0 = 1u
 .param tramp = 10u
+.options klu
 
-* vdd and the reference current ramp together
+* vdd, the rail and the reference current ramp together
 vdd vdd_s 0 pwl(0 0 {t0} 0 {t0 + tramp} {vdd})
 rdd vdd_s vdd 1
 iref vdd iref pwl(0 0 {t0} 0 {t0 + tramp} 10u)
 rref vdd iref 100meg
-vrail rail_s 0 {vrail}
+vrail rail_s 0 pwl(0 0 {t0} 0 {t0 + tramp} {vrail})
 rrail rail_s vrail 0.05
 vsnk vrail isnk 0
 ven sink_en 0 0
@@ -24,7 +25,7 @@ xl2 d2 d2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4
 xl3 d3 d3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4
 
 .save i(v1) i(v2) i(v3) v(vcm_in) v(vcm_out) i(vdd)
-.tran 10n 40u 0 50n
+.tran 10n 40u 0 50n uic
 
 .control
 set num_threads=1

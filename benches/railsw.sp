@@ -1,26 +1,29 @@
 brs_railsw with its level shifters and drivers, one rail plate, settling, rail current and power-up state
 
 .options reltol=1e-5 vntol=1u abstol=1p
+.options klu
 .param vsense = 0.06
 .param tcyc = 500n
+.param tramp = 1u
+.param tpu = 2u
 
-* supplies and sense lines, the shunt drop held at the largest sense voltage
-vsup vdd_src 0 {vdd}
+* supplies and sense lines ramp from 0 V, the shunt drop held at the largest sense voltage
+vsup vdd_src 0 pwl(0 0 {tramp} {vdd})
 rsup vdd_src vdd 1
-vrail rail_src 0 {vrail}
-rrail rail_src rail 1
+vrail rail_src 0 pwl(0 0 {tramp} {vrail})
+rrail rail_src rail 0.05
 rsnsp rail sns_p 0.02
-vsnsn snsn_src 0 {vrail - vsense}
+vsnsn snsn_src 0 pwl(0 0 {tramp} {vrail - vsense})
 rsnsn snsn_src sns_n 0.02
-vcm vcm_src 0 0.9
+vcm vcm_src 0 pwl(0 0 {tramp} 0.9)
 rcm vcm_src vcm 10
 
 * break-before-make controls with 2 ns edges through drivers, 3 ns apart at mid-swing and 1 ns with both fully off,
-* tighter than the gaps that brs_clkgen gives
-vctln ctln_src 0 pulse(0 {vdd} 100n 2n 2n 246n {tcyc})
+* tighter than the gaps that brs_clkgen gives; they start once the supplies are up
+vctln ctln_src 0 pulse(0 {vdd} {tpu + 100n} 2n 2n 246n {tcyc})
 rctln ctln_src ctln_in 50
 xdrvn ctln_in 0 0 vdd vdd ctl_n sky130_fd_sc_hd__buf_2
-vctlp ctlp_src 0 pulse({vdd} 0 97n 2n 2n 254n {tcyc})
+vctlp ctlp_src 0 pulse({vdd} 0 {tpu + 97n} 2n 2n 254n {tcyc})
 rctlp ctlp_src ctlp_in 50
 xdrvp ctlp_in 0 0 vdd vdd ctl_p sky130_fd_sc_hd__buf_2
 cctln ctl_n 0 20f
@@ -40,7 +43,7 @@ cgn gate_n 0 5f
 vsup2 vdd2_src 0 0
 rsup2 vdd2_src vdd2 1
 vrail2 rail2_src 0 pwl(0 0 200n 0 10.2u {vrail})
-rrail2 rail2_src rail2 1
+rrail2 rail2_src rail2 0.05
 rsnsp2 rail2 sns_p2 0.02
 rsnsn2 rail2 sns_n2 0.02
 xlp2 0 gate_p2 rail2 vdd2 0 brs_lshift_on
@@ -52,17 +55,19 @@ rlv2 lv2 0 500
 
 .save v(rail) v(sns_n) v(sns_p) v(plate) v(lv) v(vcm) v(ctl_n) v(ctl_p) v(gate_p) v(gate_n)
 + v(vdd) v(xlp.inb) v(xln.inb) i(vrail) i(vsnsn) v(rail2) v(gate_p2) v(gate_n2)
-.tran 0.5n 11u 0 0.5n
+.tran 0.5n {tpu + 11u} 0 0.5n uic
+.csparam tpu = {tpu}
 
 .control
 set num_threads=1
 run
 let tcyc = 500n
-let vmid = 0.5 * v(vdd)[0]
+let last = length(time) - 1
+let vmid = 0.5 * v(vdd)[last]
 let err_hi = abs(v(plate) - v(sns_n))
 let err_lo = abs(v(plate) - v(sns_p))
 let err_lv = abs(v(lv) - v(vcm))
-let band = 0.001 * (v(sns_p)[0] - v(sns_n)[0])
+let band = 0.001 * (v(sns_p)[last] - v(sns_n)[last])
 
 * settling after each phase edge of the fourth cycle, rail plate and low-voltage plate
 meas tran ton when v(ctl_n)=vmid rise=4
@@ -86,11 +91,14 @@ end
 
 * gate overlap at the switch, both gates below the rail by more than a threshold
 let both_on = (v(gate_p) lt v(rail) - 0.7) * (v(gate_n) lt v(rail) - 0.7)
-meas tran overlap max both_on from=1u to=10u
+let t1 = tpu + 1u
+let t2 = tpu + 2u
+let t10 = tpu + 10u
+meas tran overlap max both_on from=$&t1 to=$&t10
 
 * rail current over 16 cycles, lshifts, drivers and sense lines
-meas tran irail avg i(vrail) from=2u to=10u
-meas tran isnsn avg i(vsnsn) from=2u to=10u
+meas tran irail avg i(vrail) from=$&t2 to=$&t10
+meas tran isnsn avg i(vsnsn) from=$&t2 to=$&t10
 
 * 1.8 V devices: the bench drivers and each level shifter's input inverter
 * differences are taken on a 0.5 ns grid and held for three points, so that only stress lasting 1 ns counts

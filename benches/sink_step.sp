@@ -1,8 +1,13 @@
 reference sink settling after enable
-.param tstep = 2u
-vdd vdd_s 0 {vdd}
+.param tramp = 2u
+.param tstep = 20u
+.param tstop = {tstep + 28u}
+.options klu
+
+* supplies and reference current ramp from 0 V
+vdd vdd_s 0 pwl(0 0 {tramp} {vdd})
 rdd vdd_s vdd 1
-vrail rail_s 0 {vrail}
+vrail rail_s 0 pwl(0 0 {tramp} {vrail})
 rrail rail_s vrail 0.05
 
 * shunt and load end
@@ -10,10 +15,10 @@ rsh vrail load 10m tc1=3.9e-3
 lsh load isnk_l 0.5n
 visnk isnk_l isnk 0
 
-iref vdd iref 10u
+iref vdd iref pwl(0 0 {tramp} 10u)
 rref vdd iref 100meg
 
-* enable from a kit buffer with 2 ns edges
+* enable from a kit buffer with 2 ns edges, once the bias has started
 ven en_s 0 pwl(0 0 {tstep} 0 {tstep + 2n} {vdd})
 ren en_s en_in 100
 xdrv en_in 0 0 vdd vdd sink_en sky130_fd_sc_hd__buf_2
@@ -25,14 +30,18 @@ xl2 ib_ota1 ib_ota1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4
 xl3 ib_ota2 ib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4
 
 .save i(visnk) v(sink_en)
-.tran 5n 30u 0 20n
+.tran 5n {tstop} 0 20n uic
+.csparam tstep = {tstep}
+.csparam tstop = {tstop}
 
 .control
 set num_threads=1
 run
 let isnk = i(visnk) * 1000
-meas tran ioff find isnk at=1.9u
-meas tran ifinal avg isnk from=28u to=30u
+let toff = tstep - 0.1u
+let tfin = tstop - 2u
+meas tran ioff find isnk at=$&toff
+meas tran ifinal avg isnk from=$&tfin to=$&tstop
 meas tran ten when v(sink_en)=0.9 rise=1
 let lo = ifinal * 0.9995
 let hi = ifinal * 1.0005

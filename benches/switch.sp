@@ -1,18 +1,21 @@
 low-voltage switches settling into their loads
 .param lev=0.4
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13
+.options klu
+.param tramp = 200n
+.param tpu = 300n
 
-* supply
-vsup vsup 0 {vdd}
+* supplies and levels ramp from 0 V in the transient, the dc value serves op and dc
+vsup vsup 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 rsup vsup vdd 1
 
 * level under test and the 0.9 V the load starts from
-vlev lev 0 {lev}
-vmid mid 0 0.9
+vlev lev 0 dc {lev} pwl(0 0 {tramp} {lev})
+vmid mid 0 dc 0.9 pwl(0 0 {tramp} 0.9)
 
-* gate phases, A precharges the load to 0.9 V, B connects the level
-va pha 0 pwl(0 0 5n 0 7n {vdd} 100n {vdd} 102n 0)
-vb phb 0 pwl(0 0 110n 0 112n {vdd} 400n {vdd})
+* gate phases, A holds the load at 0.9 V from power-up, B connects the level
+va pha 0 pwl(0 0 {tramp} {vdd} {tpu + 100n} {vdd} {tpu + 102n} 0)
+vb phb 0 pwl(0 0 {tpu + 110n} 0 {tpu + 112n} {vdd} {tpu + 400n} {vdd})
 rga pha ga 100
 rgb phb gb 100
 
@@ -22,7 +25,8 @@ rpm1 mid midp 50
 xpa plate midp ga vdd 0 brs_sw_mid
 xpb plate srcp gb vdd 0 brs_sw_mid
 xcp plate rail sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-vrail rail 0 {vrail}
+vrail rail_s 0 dc {vrail} pwl(0 0 {tramp} {vrail})
+rrail rail_s rail 0.05
 cwp plate 0 100f
 
 * modulator sampling capacitor, 1 pF, driven by the buffer output
@@ -31,7 +35,7 @@ rnm1 mid midn 100
 xna cs midn ga vdd 0 brs_sw_cs
 xnb cs srcn gb vdd 0 brs_sw_cs
 xcs cs vcmc sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
-vcmc vcmc 0 0.9
+vcmc vcmc 0 dc 0.9 pwl(0 0 {tramp} 0.9)
 cwn cs 0 20f
 
 * chopper between an OTA output and its 2 pF integrating capacitors
@@ -40,8 +44,8 @@ rcm1 mid midc 500
 xch srcc midc outp outn gb ga vdd 0 brs_chop
 xcip outp sump sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
 xcin outn sumn sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
-vsump sump 0 0.9
-vsumn sumn 0 0.9
+vsump sump 0 dc 0.9 pwl(0 0 {tramp} 0.9)
+vsumn sumn 0 dc 0.9 pwl(0 0 {tramp} 0.9)
 cwc1 outp 0 20f
 cwc2 outn 0 20f
 
@@ -65,6 +69,8 @@ xln lk2 lk1 0 vdd 0 brs_sw_cs
 * hold switch at the plate voltages of power-up
 vhold hplate 0 0.1
 xh hplate vdd 0 brs_sw_hold
+
+.csparam tpu = {tpu}
 
 .control
 set num_threads=1
@@ -104,25 +110,28 @@ echo "ron_chop_ohm = $&ron_chop"
 echo "ron_ohm = $&ron"
 
 * settling, from the middle of the phase B edge to the last 0.1 mV crossing
+let tstop = tpu + 345n
+let tfinal = tpu + 344n
+let tb = tpu + 111n
 set worst_mid = 0
 set worst_cs = 0
 set worst_chop = 0
 foreach level 0.4 0.6 0.7 1.1 1.2 1.4
   alterparam lev = $level
   reset
-  tran 0.05n 345n
-  meas tran fp find v(plate) at=344n
-  meas tran fn find v(cs) at=344n
-  meas tran fc find v(outp) at=344n
+  tran 0.05n $&tstop 0 0.05n uic
+  meas tran fp find v(plate) at=$&tfinal
+  meas tran fn find v(cs) at=$&tfinal
+  meas tran fc find v(outp) at=$&tfinal
   let ep = abs(v(plate) - fp)
   let en = abs(v(cs) - fn)
   let ec = abs(v(outp) - fc)
   meas tran tp when ep=1e-4 cross=last
   meas tran tn when en=1e-4 cross=last
   meas tran tc when ec=1e-4 cross=last
-  let sp = (tp - 111n) * 1e9
-  let sn = (tn - 111n) * 1e9
-  let sc = (tc - 111n) * 1e9
+  let sp = (tp - tb) * 1e9
+  let sn = (tn - tb) * 1e9
+  let sc = (tc - tb) * 1e9
   echo "level $level: plate $&sp ns, cs $&sn ns, chop $&sc ns"
   if sp > $worst_mid
     set worst_mid = "$&sp"
