@@ -4,7 +4,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists chain chain-corners chain-high offset mod-offset sampler startup test check clean
+.PHONY: all netlists chain chain-corners chain-high offset mod-offset sampler startup profile test check clean
 
 all: netlists rtl chain
 
@@ -31,6 +31,16 @@ mod-offset: netlists rtl
 # the sampler, buffer and clocks alone, for the front-end gain
 sampler: netlists rtl
 	signoff sim benches/long.toml sampler --corner tt
+
+# cost of a bench between two simulated instants, for example
+# make profile BENCH=railsw FROM=4u TO=12u AT=vrail=3.0
+# a whole-IP deck is written from a short signoff run (AT=tstop=1u) and profiled on its own copy
+CONFIG ?= signoff/bafrailsense.toml
+CORNER ?= tt
+profile: netlists rtl
+	$(if $(and $(BENCH),$(FROM),$(TO)),,$(error make profile needs BENCH, FROM and TO))
+	tclsh tcl/profile.tcl run -config $(CONFIG) -bench $(BENCH) -corner $(CORNER) -from $(FROM) -to $(TO) \
+	  -out $(BUILD)/profile/$(BENCH)-$(CORNER) $(if $(AT),-at "$(AT)")
 
 netlists: $(NETLISTS)
 

@@ -1,38 +1,52 @@
-whole IP at 60 mV, the top of the stable range, with both integrators' swings
+whole IP at 60 mV, the top of the stable range, with both integrators' swings over the first window
 .param vsense = 60m
+.options klu
 
-.include $ROOT/build/rtl/seq_path_w8.spice
+* sequence in clock cycles: RST_N and RAIL_OK synchronised, the hold, the first FRAME after RUN,
+* the guard, then the window from MRST and the BIT latency
+.param tcyc = 500n
+.param tramp = 3u
+.param trst = 4u
+.param n_sync = 4
+.param n_hold = 32
+.param n_frame = 2
+.param n_guard = 32
+.param n_window = 256
+.param n_latency = 2
+.param tstop = {trst + (n_sync + n_hold + n_frame + n_guard + n_window + n_latency) * tcyc}
+
+.include $ROOT/build/rtl/seq_path_w17.spice
 .include $ROOT/spice/brs_seq_cosim.spice
 .include $ROOT/spice/brs_core.sp
 .include $ROOT/spice/brs_modulator.sp
 .include $ROOT/spice/bafrailsense.sp
 
-* supplies
-vdd vdd_s 0 {vdd}
+* supplies ramp from 0 V together
+vdd vdd_s 0 pwl(0 0 {tramp} {vdd})
 rdd vdd_s vdd 1
-vrail rail_s 0 {vrail}
+vrail rail_s 0 pwl(0 0 {tramp} {vrail})
 rrail rail_s vrail 0.05
 
-* shunt, kelvin lines and load
+* shunt, kelvin lines, and a load that draws its current as the rail comes up
 rsh vrail load 10m tc1=3.9e-3
 lsh load load_l 0.5n
 rsp vrail sns_p 20m
 rsn load sns_n 20m
-bload load_l 0 i = {vsense} / (10m * (1 + 3.9e-3 * (temper - 25)))
+bload load_l 0 i = {vsense} / (10m * (1 + 3.9e-3 * (temper - 25))) * min(max(v(vrail) / {vrail}, 0), 1)
 
 * references
-iref vdd iref 10u
+iref vdd iref pwl(0 0 {tramp} 10u)
 rref vdd iref 100meg
-vrefp refp_s 0 1.40
+vrefp refp_s 0 pwl(0 0 {tramp} 1.40)
 rrefp refp_s vrefp 10
-vrefn refn_s 0 0.40
+vrefn refn_s 0 pwl(0 0 {tramp} 0.40)
 rrefn refn_s vrefn 10
 
-* clock and control through kit drivers
-vclk clkb_s 0 pulse({vdd} 0 0 2n 2n 248n 500n)
+* clock and control through kit drivers, reset released once the supplies are up
+vclk clkb_s 0 pulse({vdd} 0 0 2n 2n 248n {tcyc})
 rclk clkb_s clkb 50
 xclkdrv clkb 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
-vrst rst_s 0 pwl(0 0 1u 0 1.002u {vdd})
+vrst rst_s 0 pwl(0 0 {trst} 0 {trst + 2n} {vdd})
 rrst rst_s rst_in 50
 xrstdrv rst_in 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 vreq cal_req 0 0
@@ -42,53 +56,85 @@ xdut vdd 0 vrail sns_p sns_n load iref vrefp vrefn clk rst_n cal_req bit frame
 cbit bit 0 20f
 cframe frame 0 20f
 
-* the run ends with the first window, before the sink turns on
-.save v(vdd_s) v(clk) v(bit) v(xdut.mrst) v(sns_p) v(sns_n)
+.save v(vdd) v(clk) v(bit) v(rst_n) v(xdut.run) v(xdut.mrst) v(sns_p) v(sns_n)
 + v(xdut.xmod.y1p) v(xdut.xmod.y1n) v(xdut.xmod.y2p) v(xdut.xmod.y2n)
-.tran 0.5n 162u 0 20n
+.tran 0.5n {tstop} 0 20n uic
+.csparam tcyc = {tcyc}
+.csparam n_window = {n_window}
+.csparam n_latency = {n_latency}
 
 .control
 set num_threads=1
 run
-let vmid = 0.5 * v(vdd_s)[0]
-wrdata chain.txt v(clk) v(bit) v(xdut.mrst)
+let last = length(time) - 1
+let tlast = time[last]
+let vdd_v = v(vdd)[last]
+let vmid = 0.5 * vdd_v
 
-* sense voltage over the first window
-meas tran tmrst when v(xdut.mrst)=vmid fall=1
-let tend = tmrst + 128u
-let vsd = v(sns_p) - v(sns_n)
-meas tran vsns avg vsd from=$&tmrst to=$&tend
-let vsense_mv = vsns * 1000
-let vdd_v = v(vdd_s)[0]
-echo "vsense_mv = $&vsense_mv"
-shell tclsh $ROOT/tcl/bitmean.tcl chain.txt -vdd $&vdd_v -vsense $&vsns
+* power-up sequence: MRST falls as the guard starts, and the window opens at the MRST pulse after it
+* a measure that fails keeps the value set here, which lies past the end of any run
+let trst = 1
+let trun = 1
+let tguard = 1
+let tmrst_rise = 1
+let tmrst = 1
+meas tran trst when v(rst_n)=vmid rise=1
+meas tran trun when v(xdut.run)=vmid rise=1 td=trst
+meas tran tguard when v(xdut.mrst)=vmid fall=1 td=trun
+meas tran tmrst_rise when v(xdut.mrst)=vmid rise=1 td=trun
+meas tran tmrst when v(xdut.mrst)=vmid fall=1 td=tmrst_rise
+let twin_end = tmrst + (n_window + n_latency) * tcyc
+let trst_us = trst * 1e6
+let trun_us = trun * 1e6
+let tguard_us = tguard * 1e6
+let tmrst_us = tmrst * 1e6
+let twin_end_us = twin_end * 1e6
+let tstop_us = tlast * 1e6
+echo "trst_us = $&trst_us"
+echo "trun_us = $&trun_us"
+echo "tguard_us = $&tguard_us"
+echo "tmrst_us = $&tmrst_us"
+echo "twin_end_us = $&twin_end_us"
+echo "tstop_us = $&tstop_us"
 
-* integrator outputs over the window, each side against VSS and the differential peak
-meas tran y1p_max max v(xdut.xmod.y1p) from=$&tmrst to=$&tend
-meas tran y1p_min min v(xdut.xmod.y1p) from=$&tmrst to=$&tend
-meas tran y1n_max max v(xdut.xmod.y1n) from=$&tmrst to=$&tend
-meas tran y1n_min min v(xdut.xmod.y1n) from=$&tmrst to=$&tend
-meas tran y2p_max max v(xdut.xmod.y2p) from=$&tmrst to=$&tend
-meas tran y2p_min min v(xdut.xmod.y2p) from=$&tmrst to=$&tend
-meas tran y2n_max max v(xdut.xmod.y2n) from=$&tmrst to=$&tend
-meas tran y2n_min min v(xdut.xmod.y2n) from=$&tmrst to=$&tend
-let y1d = v(xdut.xmod.y1p) - v(xdut.xmod.y1n)
-let y2d = v(xdut.xmod.y2p) - v(xdut.xmod.y2n)
-meas tran y1d_max max y1d from=$&tmrst to=$&tend
-meas tran y1d_min min y1d from=$&tmrst to=$&tend
-meas tran y2d_max max y2d from=$&tmrst to=$&tend
-meas tran y2d_min min y2d from=$&tmrst to=$&tend
-let y1_max_v = max(y1p_max, y1n_max)
-let y1_min_v = min(y1p_min, y1n_min)
-let y2_max_v = max(y2p_max, y2n_max)
-let y2_min_v = min(y2p_min, y2n_min)
-let y1_peak_diff_v = max(abs(y1d_max), abs(y1d_min))
-let y2_peak_diff_v = max(abs(y2d_max), abs(y2d_min))
-echo "y1_max_v = $&y1_max_v"
-echo "y1_min_v = $&y1_min_v"
-echo "y2_max_v = $&y2_max_v"
-echo "y2_min_v = $&y2_min_v"
-echo "y1_peak_diff_v = $&y1_peak_diff_v"
-echo "y2_peak_diff_v = $&y2_peak_diff_v"
+* a window cut by the end of the run leaves the figures out
+if twin_end > tlast
+  echo "window cut: it ends at $&twin_end_us us, the run at $&tstop_us us"
+else
+  let vsd = v(sns_p) - v(sns_n)
+  meas tran vsns avg vsd from=$&tmrst to=$&twin_end
+  let vsense_mv = vsns * 1000
+  echo "vsense_mv = $&vsense_mv"
+  wrdata chain.txt v(clk) v(bit) v(xdut.mrst)
+  shell tclsh $ROOT/tcl/bitmean.tcl chain.txt -vdd $&vdd_v -vsense $&vsns -after $&tmrst_rise
+
+  * integrator outputs over the window, each side against VSS and the differential peak
+  meas tran y1p_max max v(xdut.xmod.y1p) from=$&tmrst to=$&twin_end
+  meas tran y1p_min min v(xdut.xmod.y1p) from=$&tmrst to=$&twin_end
+  meas tran y1n_max max v(xdut.xmod.y1n) from=$&tmrst to=$&twin_end
+  meas tran y1n_min min v(xdut.xmod.y1n) from=$&tmrst to=$&twin_end
+  meas tran y2p_max max v(xdut.xmod.y2p) from=$&tmrst to=$&twin_end
+  meas tran y2p_min min v(xdut.xmod.y2p) from=$&tmrst to=$&twin_end
+  meas tran y2n_max max v(xdut.xmod.y2n) from=$&tmrst to=$&twin_end
+  meas tran y2n_min min v(xdut.xmod.y2n) from=$&tmrst to=$&twin_end
+  let y1d = v(xdut.xmod.y1p) - v(xdut.xmod.y1n)
+  let y2d = v(xdut.xmod.y2p) - v(xdut.xmod.y2n)
+  meas tran y1d_max max y1d from=$&tmrst to=$&twin_end
+  meas tran y1d_min min y1d from=$&tmrst to=$&twin_end
+  meas tran y2d_max max y2d from=$&tmrst to=$&twin_end
+  meas tran y2d_min min y2d from=$&tmrst to=$&twin_end
+  let y1_max_v = max(y1p_max, y1n_max)
+  let y1_min_v = min(y1p_min, y1n_min)
+  let y2_max_v = max(y2p_max, y2n_max)
+  let y2_min_v = min(y2p_min, y2n_min)
+  let y1_peak_diff_v = max(abs(y1d_max), abs(y1d_min))
+  let y2_peak_diff_v = max(abs(y2d_max), abs(y2d_min))
+  echo "y1_max_v = $&y1_max_v"
+  echo "y1_min_v = $&y1_min_v"
+  echo "y2_max_v = $&y2_max_v"
+  echo "y2_min_v = $&y2_min_v"
+  echo "y1_peak_diff_v = $&y1_peak_diff_v"
+  echo "y2_peak_diff_v = $&y2_peak_diff_v"
+end
 .endc
 .end

@@ -110,28 +110,32 @@ echo "ron_chop_ohm = $&ron_chop"
 echo "ron_ohm = $&ron"
 
 * settling, from the middle of the phase B edge to the last 0.1 mV crossing
-let tstop = tpu + 345n
-let tfinal = tpu + 344n
-let tb = tpu + 111n
+* times after power-up as shell variables, since each transient makes a new current plot
+let t = tpu + 345n
+set tstop = "$&t"
+let t = tpu + 344n
+set tfinal = "$&t"
+let t = tpu + 111n
+set tb = "$&t"
 set worst_mid = 0
 set worst_cs = 0
 set worst_chop = 0
 foreach level 0.4 0.6 0.7 1.1 1.2 1.4
   alterparam lev = $level
   reset
-  tran 0.05n $&tstop 0 0.05n uic
-  meas tran fp find v(plate) at=$&tfinal
-  meas tran fn find v(cs) at=$&tfinal
-  meas tran fc find v(outp) at=$&tfinal
+  tran 0.05n $tstop 0 0.05n uic
+  meas tran fp find v(plate) at=$tfinal
+  meas tran fn find v(cs) at=$tfinal
+  meas tran fc find v(outp) at=$tfinal
   let ep = abs(v(plate) - fp)
   let en = abs(v(cs) - fn)
   let ec = abs(v(outp) - fc)
   meas tran tp when ep=1e-4 cross=last
   meas tran tn when en=1e-4 cross=last
   meas tran tc when ec=1e-4 cross=last
-  let sp = (tp - tb) * 1e9
-  let sn = (tn - tb) * 1e9
-  let sc = (tc - tb) * 1e9
+  let sp = (tp - $tb) * 1e9
+  let sn = (tn - $tb) * 1e9
+  let sc = (tc - $tb) * 1e9
   echo "level $level: plate $&sp ns, cs $&sn ns, chop $&sc ns"
   if sp > $worst_mid
     set worst_mid = "$&sp"
