@@ -2,14 +2,15 @@ whole IP at a dc sense voltage, power-up and the first 256 cycles of the sink-of
 .param vsense = 20m
 .options klu
 
-* sequence in clock cycles: RST_N and RAIL_OK synchronised, the hold, the first FRAME after RUN,
+* sequence in clock cycles: RST_N and RAIL_OK synchronised, the hold, the first FRAME after RUN
+* (3 cycles with brs_clkgen at tt, so 4 are allowed),
 * the guard, then the window from MRST and the BIT latency
 .param tcyc = 500n
 .param tramp = 3u
 .param trst = 4u
 .param n_sync = 4
 .param n_hold = 32
-.param n_frame = 2
+.param n_frame = 4
 .param n_guard = 32
 .param n_window = 256
 .param n_latency = 2

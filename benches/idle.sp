@@ -2,14 +2,15 @@ whole IP supply currents, clock running, sink off, over two chop periods after M
 .param vsense = 20m
 .options klu
 
-* sequence in clock cycles: RST_N and RAIL_OK synchronised, the hold, the first FRAME after RUN,
+* sequence in clock cycles: RST_N and RAIL_OK synchronised, the hold, the first FRAME after RUN
+* (3 cycles with brs_clkgen at tt, so 4 are allowed),
 * the guard, then two chop periods from MRST
 .param tcyc = 500n
 .param tramp = 3u
 .param trst = 4u
 .param n_sync = 4
 .param n_hold = 32
-.param n_frame = 2
+.param n_frame = 4
 .param n_guard = 32
 .param n_average = 32
 .param tstop = {trst + (n_sync + n_hold + n_frame + n_guard + n_average) * tcyc}
