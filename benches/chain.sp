@@ -2,9 +2,8 @@ whole IP at a dc sense voltage, power-up and the first 256 cycles of the sink-of
 .param vsense = 20m
 .options klu
 
-* sequence in clock cycles: RST_N and RAIL_OK synchronised, the hold, the first FRAME after RUN
-* (3 cycles with brs_clkgen at tt, so 4 are allowed),
-* the guard, then the window from MRST and the BIT latency
+* sequence in clock cycles: RST_N and RAIL_OK synchronised, the hold, the wait for the first FRAME
+* after RUN (3 cycles with brs_clkgen at tt, 4 allowed), the guard, then the window from MRST and the BIT latency
 .param tcyc = 500n
 .param tramp = 3u
 .param trst = 4u

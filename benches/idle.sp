@@ -2,9 +2,8 @@ whole IP supply currents, clock running, sink off, over two chop periods after M
 .param vsense = 20m
 .options klu
 
-* sequence in clock cycles: RST_N and RAIL_OK synchronised, the hold, the first FRAME after RUN
-* (3 cycles with brs_clkgen at tt, so 4 are allowed),
-* the guard, then two chop periods from MRST
+* sequence in clock cycles: RST_N and RAIL_OK synchronised, the hold, the wait for the first FRAME
+* after RUN (3 cycles with brs_clkgen at tt, 4 allowed), the guard, then two chop periods from MRST
 .param tcyc = 500n
 .param tramp = 3u
 .param trst = 4u

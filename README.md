@@ -54,7 +54,12 @@ Whole-IP figures, schematic transistors, from the runs named in the last column.
 
 The chain runs' calibration steps, 129.8 and 127.2 uV against the 200 uV that 20 mA gives on 10 mOhm, are not
 figures: their sink-on window ran 0.5 us past the end of the run and no longer spanned a chop period.
-The chain deck now runs to 179 us.
+The chain deck no longer carries a calibration pulse. It runs the product build of brs_seq, and the
+calibration step has a bench of its own.
+
+Every figure in the table above comes from decks that computed an operating point. The whole-IP
+decks now power up from 0 V and run as long as their sequence, as described under Simulation cost,
+and have not been run at full length since.
 
 ## Status
 
@@ -94,8 +99,8 @@ column gives the worst over tt, ss_cold and ff_hot from `signoff run`, where a r
 | Cell | Function | Bench | Figure at tt | Worst over corners |
 |---|---|---|---|---|
 | brs_sink | regulated 2000:1 resistor-ratio sink, cascoded 5 V NMOS | sink | ISNK 20.001 to 20.049 mA, 16 samples, both rails | 19.998 to 20.057 mA |
-| brs_sink | settling after SINK_EN | sink_step | 5.2 to 5.4 us to 0.05 % | 5.7 us |
-| brs_bias | V-to-I copy of the IREF pin voltage, start-up branch, VCM_IN, VCM_OUT | bias_startup | 10.0 uA outputs, 10.9 us from the start of a 10 us VDD ramp | 11.4 us |
+| brs_sink | settling after SINK_EN | sink_step | 5.2 us to 0.05 % at both rails | 5.5 us at ss_cold |
+| brs_bias | V-to-I copy of the IREF pin voltage, start-up branch, VCM_IN, VCM_OUT | bias_startup | 10.0 uA outputs, 10.4 us from the start of a 10 us VDD and rail ramp | 11.0 us at ss_cold |
 | brs_fdda | gain-10 chopped FDDA, resistive-average CMFB | pm_buffer | 76.3 / 67.2 deg (dm / cm), gain 10.13, raw offset 0.285 mV (1 sigma, 8 samples), 14.7 nV/rtHz, 275 uA, 1.96 pF input | 74.9 / 67.0 deg, 18.5 nV/rtHz |
 | brs_ota | two-stage Miller OTA with CMFB, both integrators | pm_ota | 71.9 / 74.6 deg, 75.1 dB, 20.1 MHz, 109 uA; second integrator at 7 uA bias 81.7 / 75.7 deg | 65.2 / 60.0 deg, 14.2 MHz at ff_hot |
 | brs_chop, brs_sw_mid, brs_sw_cs, brs_sw_hold | first-integrator chopper, low-threshold transmission gates, plate hold | switch | settling 10.1 ns over 0.4 to 1.4 V, hold 84 uA at 0.1 V | 13.0 ns at ss_cold |
@@ -104,6 +109,12 @@ column gives the worst over tt, ss_cold and ff_hot from `signoff run`, where a r
 | brs_railok | rail detector with hysteresis, RAIL_OK on VDD | railok | trips 2.20 to 2.23 V rising, 1.94 to 1.96 V falling, 8 samples | 1.74 to 2.45 V |
 | brs_lshift, brs_lshift_on, brs_railsw | rail-referenced level shifters and gate drivers, rail switch | railsw | plate settles in 54 to 62 ns, switches come up in their power-up state | 66 ns |
 | brs_seq (SystemVerilog, d_cosim) | windows, GAIN from accumulated running counts, READ, RAIL_OK handling | seq_smoke | READ 24 and GAIN 4288 for 3/8 and 5/8 bit patterns, both flags cleared when RAIL_OK falls in a reading window | logic, tt only |
+
+With VDD ramping in 2 us and the rail absent, RAIL_OK rises to 1.34 V at tt (1.22 V at ss_cold,
+1.04 V at ff_hot) for about 0.5 us before it settles low (railok bench, rail_ok_powerup_v, 8
+samples a corner). The comparator's output stage pulls up through a pfet of L = 20 um, which is
+the likely cause, but this has not been examined. The whole-IP decks hold RST_N low until both
+supplies are up.
 
 Two rows are open: the first OTA's gain-bandwidth is 14.2 MHz at ff_hot against 15 MHz, and the
 whole-chain rows wait for the assembled chain.
@@ -117,30 +128,78 @@ sits inside the cell. The OTA's loop is broken at its inputs by voltage and curr
 | Bench | Time at tt |
 |---|---|
 | sink (16 samples, two rails) | 3 s |
-| sink_step | 1.4 s |
-| bias_startup | 1.4 s |
+| sink_step (both rails) | 2.7 s |
+| bias_startup | 1.3 s |
 | pm_buffer | 2.2 s |
 | pm_ota | 1.0 s |
-| switch | 31 s |
-| sarm | 7.7 s |
+| switch | 50 s |
+| sarm | 8.4 s |
 | clkgen | 133 s |
-| railok (8 samples) | 1.2 s |
-| railsw | 10 s |
+| railok (8 samples, one at a time) | 6.3 s |
+| railsw (both rails) | 20 s |
 | seq_smoke | 39 s |
 
 | Long bench | Time at tt |
 |---|---|
-| idle (50 us, whole IP, in CI) | 33 minutes in CI alone, 45 with two whole-IP runs beside it |
+| idle (56 us, whole IP, in CI) | 33 minutes in CI alone at 50 us with an operating point, 45 with two whole-IP runs beside it; not run at 56 us |
 | sampler (31 us, front end and clocks, make sampler) | 7 minutes |
 | mod_offset (130 us, modulator and clocks, one sample) | 40 minutes with the machine loaded |
 | offset (134 us a sample, front end and clocks, make offset) | 39 to 41 minutes a sample, 4 samples in parallel with 3 other runs, with gear integration (23 minutes alone with trapezoidal integration) |
 | startup (140 us, whole IP, make startup) | 136 minutes a run with the stress helper, both orders in parallel with 3 to 9 other runs |
-| chain (178 us, whole IP, make chain; now 179 us) | 167 minutes with 5 to 11 other runs on 8 cores |
-| chain_high (162 us, whole IP, make chain-high) | 159 minutes with 5 to 11 other runs on 8 cores |
+| chain (169 us, whole IP, make chain) | 167 minutes at 178 us with 5 to 11 other runs on 8 cores; not run at 169 us |
+| chain_high (169 us, whole IP, make chain-high) | 159 minutes at 162 us with 5 to 11 other runs on 8 cores; not run at 169 us |
 
 The whole of .ci/run, with the tcltest suites (67 tests) and `signoff run`, took 38 min 43 s on 8
 cores on a clean clone of the commit before this README's last edit, with a whole-IP chain run and
 four offset runs beside it for part of the time; most of it is the idle bench.
+
+## Simulation cost
+
+Every transient bench powers up from 0 V with `uic` on its .tran line and uses KLU (`.options klu`),
+so no operating point is computed and no latch starts where an operating point left it. Each
+supply ramps through its source resistance (VDD 1 Ohm, VRAIL 50 mOhm, references 10 Ohm). The leaf
+benches ramp in 0.2 to 2 us and start their stimulus once the supplies are up, except bias_startup,
+whose row is timed from its 10 us ramp. The railok bench brings VDD up with the rail at 0 V and
+starts the rail ramp at 10 us. The sink, pm_buffer and pm_ota benches compute operating points,
+AC and noise as before, and KLU is never used with .noise.
+
+The whole-IP decks run as long as the sequence they contain, counted in 500 ns cycles from the
+release of RST_N at 4 us, 1 us after both supplies reach their settings.
+
+| Step | chain, chain_high | idle |
+|---|---|---|
+| RST_N and RAIL_OK synchronised | 4 | 4 |
+| hold | 32 | 32 |
+| first FRAME after RUN (3 with brs_clkgen at tt) | 4 | 4 |
+| guard | 32 | 32 |
+| from MRST | 256 and 2 of BIT latency | 32, two chop periods of current |
+| end of run | 169 us | 56 us |
+
+The chain decks run the product build of brs_seq (build/rtl/seq_path_w17.spice), so the sink stays
+off throughout. Each deck prints trst_us, trun_us, tguard_us (MRST falling as the guard starts),
+tmrst_us (the MRST pulse that opens the window) and twin_end_us. A window that ends after the run
+leaves its figures unprinted, so their rows fail. A truncated copy of the chain deck at tt, run to
+30 us, gave RST_N at 4.00 us, RUN at 22.00 us and the guard's MRST edge at 23.50 us, so the window
+opens at 39.5 us and closes at 168.5 us.
+
+`make profile` runs a bench through signoff, copies the deck that signoff leaves in its run folder,
+stops the copy at FROM and ends it at TO, with ngspice's `rusage all` at both, and prints the cost
+of the stretch between them (tcl/profile.tcl). A whole-IP deck is written by a short signoff run
+(AT=tstop=1u), since its copy sets its own end.
+
+| Figure | Meaning |
+|---|---|
+| cpu_s_per_us | transient analysis time (user CPU of the ngspice process, Icarus included) per simulated microsecond |
+| accepted_per_cycle, rejected_per_cycle | time points per 500 ns clock cycle |
+| newton_per_us | Newton iterations per simulated microsecond |
+
+| Deck at tt | Stretch | s/us | Accepted | Rejected | Newton/us | Run |
+|---|---|---|---|---|---|---|
+| chain, brs_clkgen of this commit | 24 to 30 us, after RUN | 53.3 | 607 | 245 | 7152 | `tclsh tcl/profile.tcl run -config benches/long.toml -bench chain -corner tt -from 24u -to 30u -out build/profile/chain -at tstop=1u`, with four to five other ngspice runs on the 8 cores |
+| railsw, 3.0 V rail | 4 to 12 us | 0.85 | 1385 | 175 | 8904 | `make profile BENCH=railsw FROM=4u TO=12u AT=vrail=3.0` |
+
+The chain run spent 649 s of one core on the first 24 us (27 s/us through the ramp and the hold).
+The railsw deck limits its step to 0.5 ns, hence its 1000 time points a cycle at least.
 
 ## Use
 
@@ -149,6 +208,7 @@ four offset runs beside it for part of the time; most of it is the idle bench.
 | `make` | netlists every xschem leaf into build/xschem, compiles the sequencer for Icarus and runs the chain bench at tt, printing its figures |
 | `make offset`, `make startup`, `make chain-high`, `make mod-offset` | runs too long for CI, at every corner, judged against the rows of benches/long.toml and the specification |
 | `make sampler` | the sampler, buffer and clock generator at tt, printing the front-end gain |
+| `make profile BENCH=name FROM=t1 TO=t2 [CORNER=tt] [CONFIG=...] [AT=name=value]` | runs the bench through signoff, then a copy of its deck that stops at FROM and ends at TO, and prints the cost of that stretch (see Simulation cost) |
 | `make test` | runs the tcltest suites of the Tcl helpers in tcl/ |
 | `make check` | builds, runs the tcltest suites and `signoff run` on every configuration in signoff/ |
 
