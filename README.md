@@ -178,9 +178,12 @@ release of RST_N at 4 us, 1 us after both supplies reach their settings.
 The chain decks run the product build of brs_seq (build/rtl/seq_path_w17.spice), so the sink stays
 off throughout. Each deck prints trst_us, trun_us, tguard_us (MRST falling as the guard starts),
 tmrst_us (the MRST pulse that opens the window) and twin_end_us. A window that ends after the run
-leaves its figures unprinted, so their rows fail. A truncated copy of the chain deck at tt, run to
-30 us, gave RST_N at 4.00 us, RUN at 22.00 us and the guard's MRST edge at 23.50 us, so the window
-opens at 39.5 us and closes at 168.5 us.
+leaves its figures unprinted, so their rows fail. Truncated copies of the chain, chain_high and
+idle decks at tt, run to 30 us (the chain copy by the profile below, the others by `signoff sim
+CONFIG BENCH --corner tt --at tstop=30u`), each gave RST_N at 4.00 us, RUN at 22.00 us and the
+guard's MRST edge at 23.50 us, so the window opens at 39.5 us and closes at 168.5 us in the chain
+decks and at 55.5 us in the idle deck. Each copy reported its window as cut and its rows as not
+measured.
 
 `make profile` runs a bench through signoff, copies the deck that signoff leaves in its run folder,
 stops the copy at FROM and ends it at TO, with ngspice's `rusage all` at both, and prints the cost
