@@ -181,8 +181,8 @@ tmrst_us (the MRST pulse that opens the window) and twin_end_us. A window that e
 leaves its figures unprinted, so their rows fail. Truncated copies of the chain, chain_high and
 idle decks at tt, run to 30 us (the chain copy by the profile below, the others by `signoff sim
 CONFIG BENCH --corner tt --at tstop=30u`), each gave RST_N at 4.00 us, RUN at 22.00 us and the
-guard's MRST edge at 23.50 us, so the window opens at 39.5 us and closes at 168.5 us in the chain
-decks and at 55.5 us in the idle deck. Each copy reported its window as cut and its rows as not
+guard's MRST edge at 23.50 us. From there the sequence places the window from 39.5 us to 168.5 us
+in the chain decks and to 55.5 us in the idle deck, which no run has reached yet. Each copy reported its window as cut and its rows as not
 measured.
 
 `make profile` runs a bench through signoff, copies the deck that signoff leaves in its run folder,
