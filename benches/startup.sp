@@ -22,12 +22,12 @@ rsp vrail sns_p 20m
 rsn load sns_n 20m
 bload load_l 0 i = {vsense} / (10m * (1 + 3.9e-3 * (temper - 25))) * min(max(v(vrail) / {vrail}, 0), 1)
 
-* references, the ADC reference from the bench
-iref vdd iref 10u
+* references, the ADC reference from the bench, ramped with VDD
+iref vdd iref pwl(0 0 {t_core} 0 {t_core + 10u} 10u)
 rref vdd iref 100meg
-vrefp refp_s 0 1.40
+vrefp refp_s 0 pwl(0 0 {t_core} 0 {t_core + 10u} 1.40)
 rrefp refp_s vrefp 10
-vrefn refn_s 0 0.40
+vrefn refn_s 0 pwl(0 0 {t_core} 0 {t_core + 10u} 0.40)
 rrefn refn_s vrefn 10
 
 * clock and reset through kit drivers on VDD, reset released with VDD
@@ -45,21 +45,43 @@ cbit bit 0 20f
 cframe frame 0 20f
 
 * every node is kept for the stress pass
-.tran 0.5n 140u 0 20n
+* the later rail reaches 90 % at about 22 us, and the run goes on 90 us past it
+.options klu
+.tran 0.5n 113u 0 20n uic
 
 .control
 set num_threads=1
 run
 let vdd_v = v(vdd)[length(v(vdd)) - 1]
-let vsd = v(sns_p) - v(sns_n)
-meas tran vsns avg vsd from=100u to=140u
-let ideal = 0.5 + vsns / 144m
-wrdata startup.txt v(vdd) v(vrail) v(clk) v(bit) v(frame)
-shell tclsh $ROOT/tcl/tvalid.tcl startup.txt -vdd $&vdd_v -ideal $&ideal
+let vrail_v = v(vrail)[length(v(vrail)) - 1]
 
-* stress on every 1.8 V device, from the netlist of this run
-shell tclsh $ROOT/tcl/stress.tcl script run.sp stress.inc
-source stress.inc
-shell tclsh $ROOT/tcl/stress.tcl report stress.inc
+* 90 % points of both rails, and the end of the run
+let vdd_90 = 0.9 * vdd_v
+let vrail_90 = 0.9 * vrail_v
+meas tran t_vdd when v(vdd)=$&vdd_90 rise=1
+meas tran t_vrail when v(vrail)=$&vrail_90 rise=1
+let t_rails = max(t_vdd, t_vrail)
+let t_rails_us = t_rails * 1e6
+let t_end = time[length(time) - 1]
+let t_end_us = t_end * 1e6
+echo "t_rails_us = $&t_rails_us"
+echo "t_end_us = $&t_end_us"
+
+* a run shorter than 90 us past the later rail leaves every figure out
+if t_end < t_rails + 90u
+  echo "the run ends less than 90 us after the later rail's 90 % point"
+else
+  let vsd = v(sns_p) - v(sns_n)
+  let sense_from = t_end - 40u
+  meas tran vsns avg vsd from=$&sense_from to=$&t_end
+  let ideal = 0.5 + vsns / 144m
+  wrdata startup.txt v(vdd) v(vrail) v(clk) v(bit) v(frame)
+  shell tclsh $ROOT/tcl/tvalid.tcl startup.txt -vdd $&vdd_v -ideal $&ideal
+
+  * stress on every 1.8 V device, from the netlist of this run
+  shell tclsh $ROOT/tcl/stress.tcl script run.sp stress.inc
+  source stress.inc
+  shell tclsh $ROOT/tcl/stress.tcl report stress.inc
+end
 .endc
 .end

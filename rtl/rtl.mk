@@ -1,4 +1,4 @@
-SEQ_WIN_LOG2 := 17 8 6
+SEQ_WIN_LOG2 := 17 8 6 5
 SEQ_VVP := $(SEQ_WIN_LOG2:%=$(BUILD)/rtl/brs_seq_w%.vvp)
 SEQ_PATH := $(SEQ_WIN_LOG2:%=$(BUILD)/rtl/seq_path_w%.spice)
 

@@ -1,0 +1,113 @@
+whole IP at 20 mV through one short calibration, sink off and then on
+.param vsense = 20m
+.param tcyc = 500n
+.param tramp = 2u
+.csparam tchop = {16 * tcyc}
+
+.include $ROOT/build/rtl/seq_path_w5.spice
+.include $ROOT/spice/brs_seq_cosim.spice
+.include $ROOT/spice/brs_core.sp
+.include $ROOT/spice/brs_modulator.sp
+.include $ROOT/spice/bafrailsense.sp
+
+* supplies ramped from 0 V
+vdd vdd_s 0 pwl(0 0 {tramp} {vdd})
+rdd vdd_s vdd 1
+vrail rail_s 0 pwl(0 0 {tramp} {vrail})
+rrail rail_s vrail 0.05
+
+* shunt, kelvin lines and load
+* the shunt is 10 mOhm at 25 C, so its model carries its own tnom
+.model shunt r(tnom=25 tc1=3.9e-3)
+rsh vrail load 10m shunt
+lsh load load_l 0.5n
+rsp vrail sns_p 20m
+rsn load sns_n 20m
+bload load_l 0 i = {vsense} / (10m * (1 + 3.9e-3 * (temper - 25))) * min(max(v(vrail) / {vrail}, 0), 1)
+btemp bench_temp 0 v = temper
+
+* references
+iref vdd iref pwl(0 0 {tramp} 10u)
+rref vdd iref 100meg
+vrefp refp_s 0 pwl(0 0 {tramp} 1.40)
+rrefp refp_s vrefp 10
+vrefn refn_s 0 pwl(0 0 {tramp} 0.40)
+rrefn refn_s vrefn 10
+
+* clock and control through kit drivers, reset released once the supplies are up
+vclk clkb_s 0 pulse({vdd} 0 0 2n 2n {tcyc / 2 - 2n} {tcyc})
+rclk clkb_s clkb 50
+xclkdrv clkb 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+vrst rst_s 0 pwl(0 0 {tramp + 200n} 0 {tramp + 202n} {vdd})
+rrst rst_s rst_in 50
+xrstdrv rst_in 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+vreq cal_req 0 0
+
+xdut vdd 0 vrail sns_p sns_n load iref vrefp vrefn clk rst_n cal_req bit frame
++ gain_valid read_valid cal_busy bafrailsense
+cbit bit 0 20f
+cframe frame 0 20f
+
+.options klu
+.save v(vdd) v(xdut.mrst) v(xdut.sink_en) v(xdut.bop) v(xdut.bon) v(sns_p) v(sns_n) v(bench_temp)
+* the sink-on window closes about 85 us in, 64 us after the sequence starts
+.tran 0.5n 87u 0 20n uic
+
+.control
+set num_threads=1
+run
+let vmid = 0.5 * v(vdd)[length(v(vdd)) - 1]
+
+* sequence, from the sequencer's own outputs
+meas tran t_mrst when v(xdut.mrst)=vmid fall=1
+meas tran t_off_start when v(xdut.mrst)=vmid fall=2
+meas tran t_sink_on when v(xdut.sink_en)=vmid rise=1
+meas tran t_on_start when v(xdut.mrst)=vmid fall=3
+meas tran t_sink_off when v(xdut.sink_en)=vmid fall=1
+
+* the last chop period of each window, so the sink has had its guard and the window its start
+let off_from = t_sink_on - tchop
+let on_from = t_sink_off - tchop
+let vbo = v(xdut.bop) - v(xdut.bon)
+let vsd = v(sns_p) - v(sns_n)
+meas tran vbo_off avg vbo from=$&off_from to=$&t_sink_on
+meas tran vsd_off avg vsd from=$&off_from to=$&t_sink_on
+meas tran vbo_on avg vbo from=$&on_from to=$&t_sink_off
+meas tran vsd_on avg vsd from=$&on_from to=$&t_sink_off
+
+* 20 mA on the shunt at the simulator's temperature
+let temp_c = v(bench_temp)[0]
+let step_ideal = 20m * 10m * (1 + 3.9e-3 * (temp_c - 25))
+
+let front_gain = vbo_off / vsd_off
+let cal_step = (vbo_on - vbo_off) / front_gain
+let cal_step_uv = cal_step * 1e6
+let cal_step_err_pct = 100 * (cal_step / step_ideal - 1)
+let sense_step_uv = (vsd_on - vsd_off) * 1e6
+let vsense_mv = vsd_off * 1000
+
+let t_mrst_us = t_mrst * 1e6
+let t_off_start_us = t_off_start * 1e6
+let t_sink_on_us = t_sink_on * 1e6
+let t_on_start_us = t_on_start * 1e6
+let t_sink_off_us = t_sink_off * 1e6
+echo "t_mrst_us = $&t_mrst_us"
+echo "t_off_start_us = $&t_off_start_us"
+echo "t_sink_on_us = $&t_sink_on_us"
+echo "t_on_start_us = $&t_on_start_us"
+echo "t_sink_off_us = $&t_sink_off_us"
+
+* a window shorter than a chop period leaves every figure out
+let cut = (off_from < t_off_start - 2n) + (on_from < t_on_start - 2n)
+if cut > 0
+  echo "a calibration window is shorter than a chop period"
+else
+  echo "temp_c = $&temp_c"
+  echo "vsense_mv = $&vsense_mv"
+  echo "front_gain = $&front_gain"
+  echo "sense_step_uv = $&sense_step_uv"
+  echo "cal_step_uv = $&cal_step_uv"
+  echo "cal_step_err_pct = $&cal_step_err_pct"
+end
+.endc
+.end
