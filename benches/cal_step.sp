@@ -23,7 +23,7 @@ rsh vrail load 10m shunt
 lsh load load_l 0.5n
 rsp vrail sns_p 20m
 rsn load sns_n 20m
-bload load_l 0 i = {vsense} / (10m * (1 + 3.9e-3 * (temper - 25))) * min(max(v(vrail) / {vrail}, 0), 1)
+bload load_l 0 i = {vsense} / (10m * (1 + 3.9e-3 * (temper - 25))) * min(max(v(rail_s) / {vrail}, 0), 1)
 btemp bench_temp 0 v = temper
 
 * references
@@ -98,7 +98,7 @@ echo "t_on_start_us = $&t_on_start_us"
 echo "t_sink_off_us = $&t_sink_off_us"
 
 * a window shorter than a chop period leaves every figure out
-let cut = (off_from < t_off_start - 2n) + (on_from < t_on_start - 2n)
+let cut = (off_from lt t_off_start - 2n) + (on_from lt t_on_start - 2n)
 if cut > 0
   echo "a calibration window is shorter than a chop period"
 else

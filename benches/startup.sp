@@ -16,11 +16,12 @@ vrail rail_s 0 pwl(0 0 {t_rail} 0 {t_rail + 10u} {vrail})
 rrail rail_s vrail 0.05
 
 * shunt, kelvin lines, and a load that draws its current as the rail comes up
-rsh vrail load 10m tc1=3.9e-3
+.model shunt r(tnom=25 tc1=3.9e-3)
+rsh vrail load 10m shunt
 lsh load load_l 0.5n
 rsp vrail sns_p 20m
 rsn load sns_n 20m
-bload load_l 0 i = {vsense} / (10m * (1 + 3.9e-3 * (temper - 25))) * min(max(v(vrail) / {vrail}, 0), 1)
+bload load_l 0 i = {vsense} / (10m * (1 + 3.9e-3 * (temper - 25))) * min(max(v(rail_s) / {vrail}, 0), 1)
 
 * references, the ADC reference from the bench, ramped with VDD
 iref vdd iref pwl(0 0 {t_core} 0 {t_core + 10u} 10u)
@@ -68,7 +69,7 @@ echo "t_rails_us = $&t_rails_us"
 echo "t_end_us = $&t_end_us"
 
 * a run shorter than 90 us past the later rail leaves every figure out
-if t_end < t_rails + 90u
+if t_end lt t_rails + 90u
   echo "the run ends less than 90 us after the later rail's 90 % point"
 else
   let vsd = v(sns_p) - v(sns_n)
