@@ -4,6 +4,7 @@ whole IP at 20 mV through one short calibration, sink off and then on
 .param tramp = 2u
 .csparam tchop = {16 * tcyc}
 
+* windows of 32 cycles, because the sequencer's gain saturation does not elaborate with 16
 .include $ROOT/build/rtl/seq_path_w5.spice
 .include $ROOT/spice/brs_seq_cosim.spice
 .include $ROOT/spice/brs_core.sp
@@ -59,6 +60,7 @@ run
 let vmid = 0.5 * v(vdd)[length(v(vdd)) - 1]
 
 * sequence, from the sequencer's own outputs
+* the sink-off window ends as SINK_EN rises, and the sink-on window as it falls
 meas tran t_mrst when v(xdut.mrst)=vmid fall=1
 meas tran t_off_start when v(xdut.mrst)=vmid fall=2
 meas tran t_sink_on when v(xdut.sink_en)=vmid rise=1
