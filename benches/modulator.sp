@@ -1,28 +1,32 @@
 brs_modulator bitstream mean and integrator swings at a dc input
 .param vin=0.167 tcyc=500n vrefp=1.4 vrefn=0.4
 
-* supply
-vsup vdd_src 0 {vdd}
+.include $ROOT/build/rtl/seq_path_w8.spice
+.include $ROOT/spice/brs_seq_cosim.spice
+
+* supply ramped from 0 V through its source resistance
+vsup vdd_src 0 pwl(0 0 2u {vdd})
 rsup vdd_src vdd 1
 cdec vdd 0 100p
 
-* clock with 2 ns edges through a driver, rising near 2 ns
+* clock with 2 ns edges through a driver, rising near 1 ns
 vclk clk_src 0 pulse({vdd} 0 0 2n 2n 248n {tcyc})
 rclk clk_src clk_in 50
 xclkdrv clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
-* run rises 5 ns after a rising clock edge
-vrun run_src 0 pwl(0 0 505n 0 507n {vdd})
-rrun run_src run_in 50
-xrundrv run_in 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
+* rail detector output and reset as in the whole IP; the sequencer holds the clocks, sets up the
+* cycle state and resets the loop filter at the start of each window
+vrailok railok_src 0 pwl(0 0 2u 0 2.002u {vdd})
+rrailok railok_src railok_in 50
+xrailokdrv railok_in 0 0 vdd vdd rail_ok sky130_fd_sc_hd__buf_2
+vrst rst_src 0 pwl(0 0 3u 0 3.002u {vdd})
+rrst rst_src rst_in 50
+xrstdrv rst_in 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+xseq clk rst_n rail_ok 0 bit frame run hold mrst sink_en cal_busy gain_valid read_valid
++ next_rsta next_rstb next_chop vdd 0 brs_seq_cosim
 
-* reset for the cycle from 1.5 us, whose phi2 starts the first frame
-vmrst mrst_src 0 pwl(0 0 1504n 0 1506n {vdd} 2004n {vdd} 2006n 0)
-rmrst mrst_src mrst_in 50
-xmrstdrv mrst_in 0 0 vdd vdd mrst sky130_fd_sc_hd__buf_2
-
-xclk clk run p1 p1d p2 p2d sela selb rsta rstb ap_p ap_n an_p an_n bp_p bp_n bn_p bn_n
-+ chop chopb frame vdd 0 brs_clkgen
+xclk clk next_rsta next_rstb next_chop p1 p1d p2 p2d sela selb rsta rstb ap_p ap_n an_p an_n
++ bp_p bp_n bn_p bn_n chop chopb vdd 0 brs_clkgen
 
 * clock generator loads of the sampler and buffer, estimated
 cp1 p1 0 100f
@@ -46,23 +50,23 @@ cchopb chopb 0 80f
 cframe frame 0 20f
 
 * references and common mode, with the decoupling that brs_bias puts on VCM_OUT
-vrp vrefp_src 0 {vrefp}
+vrp vrefp_src 0 pwl(0 0 2u {vrefp})
 rrp vrefp_src vrefp 10
-vrn vrefn_src 0 {vrefn}
+vrn vrefn_src 0 pwl(0 0 2u {vrefn})
 rrn vrefn_src vrefn 10
-vcm vcm_src 0 0.9
+vcm vcm_src 0 pwl(0 0 2u 0.9)
 rcm vcm_src vcm 1k
 ccm vcm 0 5p
 
 * ota biases
-ibn1 vdd ibn1 10u
+ibn1 vdd ibn1 pwl(0 0 2u 10u)
 rbn1 vdd ibn1 100meg
-ibn2 vdd ibn2 7u
+ibn2 vdd ibn2 pwl(0 0 2u 7u)
 rbn2 vdd ibn2 100meg
 
 * buffer output
-vip inp_src 0 {0.9 + vin / 2}
-vin inn_src 0 {0.9 - vin / 2}
+vip inp_src 0 pwl(0 0 2u {0.9 + vin / 2})
+vin inn_src 0 pwl(0 0 2u {0.9 - vin / 2})
 rip inp_src inp 1k
 rin inn_src inn 1k
 
@@ -70,20 +74,25 @@ xdut inp inn vrefp vrefn vcm p1 p1d p2 p2d chop chopb clk mrst ibn1 ibn2 bit vdd
 .include $ROOT/spice/brs_modulator.sp
 cbit bit 0 20f
 
-.save v(vdd_src) v(clk) v(bit) v(mrst) v(frame) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
-.tran 0.5n 130.3u 0 20n
+.options klu
+.save v(vdd_src) v(clk) v(bit) v(mrst) v(frame) v(inp) v(inn) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p)
++ v(xdut.y2n)
+* power-up, the 32-cycle hold, the wait for the first FRAME and the two-period guard end near
+* 38.5 us, and the 256 cycles of the window 128 us later
+.tran 0.5n 167.5u 0 20n uic
 
 .control
 set num_threads=1
 run
-let vhalf = 0.5 * v(vdd_src)[0]
+let vhalf = 0.5 * v(vdd_src)[length(v(vdd_src)) - 1]
 let tcyc = 500n
 let ncyc = 256
 
 * the first counted edge is the second after the reset, where BIT holds the decision taken
 * on the reset state, the one the dac applies in the first integrating cycle
-meas tran tmrst when v(mrst)=vhalf fall=1
-meas tran tframe when v(frame)=vhalf rise=1
+meas tran tmrst when v(mrst)=vhalf fall=2
+let tmrst_early = tmrst - 600n
+meas tran tframe when v(frame)=vhalf rise=1 td=$&tmrst_early
 meas tran tedge when v(clk)=vhalf rise=1 td=tmrst
 let tfirst = tedge
 let tlast = tfirst + (ncyc - 1) * tcyc
@@ -123,7 +132,8 @@ setplot $tplot
 let ones = $count
 
 * error in percent of the 50 mV full scale, ideal transfer 1/2 + vsense / 144 mV
-let vdiff = @vip[dc] - @vin[dc]
+let vin_pins = v(inp) - v(inn)
+meas tran vdiff avg vin_pins from=tmrst to=tlast
 let mean = ones / ncyc
 let err_pct_fs = 100 * ((2 * mean - 1) * 72m - vdiff / 8.36) / 50m
 

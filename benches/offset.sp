@@ -1,17 +1,19 @@
 front-end offset at the buffer output over 16 chop periods
 
+.include $ROOT/build/rtl/seq_path_w8.spice
+.include $ROOT/spice/brs_seq_cosim.spice
 .include $ROOT/spice/brs_core.sp
 .include $ROOT/benches/nominal.spice
 .param tcyc = 500n
 
-* supply
-vsup vdd_src 0 {vdd}
+* supplies ramped from 0 V through their source resistance
+vsup vdd_src 0 pwl(0 0 2u {vdd})
 rsup vdd_src vdd 1
 cdec vdd 0 100p
 
 * rail, shunt and sense lines
 .model shunt r(tnom=25 tc1=3.9e-3)
-vrail rail_src 0 {vrail}
+vrail rail_src 0 pwl(0 0 2u {vrail})
 rrail rail_src rail 50m
 rshunt rail shunt_mid 10m shunt
 lshunt shunt_mid load 0.5n
@@ -24,7 +26,7 @@ cdec_load load load_esr 10u
 resr_load load_esr 0 5m
 
 * reference current and bias
-iref vdd iref 10u
+iref vdd iref pwl(0 0 2u 10u)
 rref vdd iref 100meg
 xbias iref ib_fdda ib_ota1 ib_ota2 ib_sink vcm_in vcm_out vdd 0 brs_bias
 xsink load iref ib_sink sink_en rail vdd 0 brs_sink
@@ -33,21 +35,21 @@ rsink_en sink_en_src sink_en 1k
 xdiode_ota1 ib_ota1 ib_ota1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_ota2 ib_ota2 ib_ota2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* clock with 2 ns edges through a driver, rising at 2 ns
+* clock with 2 ns edges through a driver, rising at about 1 ns
 vclk clk_src 0 pulse({vdd} 0 0 2n 2n 248n {tcyc})
 rclk clk_src clk_in 50
 xclk_drive clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
-* hold falls and run rises together, 5 ns after a rising clock edge as from a register
-vrun run_src 0 pwl(0 0 505n 0 507n {vdd})
-rrun run_src run_in 50
-xrun_drive run_in 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
-vhold hold_src 0 pwl(0 {vdd} 505n {vdd} 507n 0)
-rhold hold_src hold_in 50
-xhold_drive hold_in 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
+* reset released at 3 us; the sequencer holds the plates, sets up the cycle state and resets
+* the windows as in the whole IP
+vrst rst_src 0 pwl(0 0 3u 0 3.002u {vdd})
+rrst rst_src rst_in 50
+xrst_drive rst_in 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+xseq clk rst_n rail_ok 0 0 frame run hold mrst seq_sink_en cal_busy gain_valid read_valid
++ next_rsta next_rstb next_chop vdd 0 brs_seq_cosim
 
-xclkgen clk run p1 p1d p2 p2d sela selb rsta rstb ap_p ap_n an_p an_n bp_p bp_n bn_p bn_n
-+ chop chopb frame vdd 0 brs_clkgen
+xclkgen clk next_rsta next_rstb next_chop p1 p1d p2 p2d sela selb rsta rstb ap_p ap_n an_p an_n
++ bp_p bp_n bn_p bn_n chop chopb vdd 0 brs_clkgen
 xcore sns_p sns_n rail inp inn vcm_in sela selb rsta rstb ap_p ap_n an_p an_n bp_p bp_n bn_p bn_n
 + hold rail_ok vdd 0 brs_core
 xbuffer inp inn outp outn chop chopb vcm_out ib_fdda vdd 0 brs_fdda
@@ -88,28 +90,45 @@ cload_chopb chopb 0 100f
 cload_frame frame 0 20f
 cload_rail_ok rail_ok 0 20f
 
-.save v(chop) v(outp) v(outn)
+.options klu
+.save v(vdd_src) v(mrst) v(chop) v(outp) v(outn)
 * Gear integration: with the trapezoidal rule the simulator crosses each reset edge in one step
 * of about 1 ns and rings, and the charge left on the floating top plates then changes by hundreds
 * of uV from cycle to cycle (doc/notes/offset_sampling.rst)
 .option method=gear
-.tran 0.5n 134u 0 20n
+* power-up, the 32-cycle hold, the wait for the first FRAME and the two-period guard end near
+* 38.5 us, and the 16 chop periods of the window end 128 us later
+.tran 0.5n 167.5u 0 20n uic
 
 .control
 set num_threads=1
 run
-let vmid = 0.5 * v(chop)[0] + 0.5 * vecmax(v(chop))
+let vmid = 0.5 * v(vdd_src)[length(v(vdd_src)) - 1]
 
-* 16 chop periods from the first rising CHOP edge after both pairs are active, referred to the input by the nominal front gain
-meas tran tstart when v(chop)=vmid rise=1 td=5u
-let tnext = tstart + 1u
-meas tran tstop when v(chop)=vmid rise=16 td=$&tnext
+* 16 chop periods from the reset of the first counting window, after the guard, referred to the
+* input by the nominal front gain; the first MRST fall ends the wait for the first FRAME, the
+* second starts that window, and a window that runs past the end of the run fails its measures
+meas tran tstart when v(mrst)=vmid fall=2
+let tstop = tstart + 128u
+let trun_end = time[length(time) - 1]
 let vout = v(outp) - v(outn)
 meas tran vout_avg avg vout from=$&tstart to=$&tstop
+let n = length(time)
+let inside = (time[1,n-1] gt tstart) * (time[1,n-1] le tstop)
+let rising = ((v(chop)[1,n-1] gt vmid) - (v(chop)[0,n-2] gt vmid)) gt 0.5
+let rising_inside = rising * inside
+let chop_periods = mean(rising_inside) * length(rising_inside)
 let vos_abs_uv = abs(vout_avg) / front_gain_nom * 1e6
-let chop_period_us = (tstop - tstart) / 16 * 1e6
-echo "vos_abs_uv = $&vos_abs_uv"
-echo "chop_period_us = $&chop_period_us"
+let window_start_us = tstart * 1e6
+let window_end_us = tstop * 1e6
+if tstop gt trun_end
+  echo "window cut: it ends after the run, so no offset is printed"
+else
+  echo "vos_abs_uv = $&vos_abs_uv"
+end
+echo "window_start_us = $&window_start_us"
+echo "window_end_us = $&window_end_us"
+echo "chop_periods = $&chop_periods"
 wrdata offset.txt v(chop) v(outp) v(outn)
 .endc
 .end

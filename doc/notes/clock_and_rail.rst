@@ -2,8 +2,8 @@ Clock generator and rail cells
 ==============================
 
 An internal net of the clock generator named run shorted the RUN port, because ngspice ignores
-case in node names. The net is now go, and the netlists are checked for names that differ only
-in case.
+case in node names. The net was renamed go. The same fault came back in the timing-only clock
+generator (doc/notes/clock_generator.rst); no netlist check rejects such names yet.
 
 The first clock generator held about 1340 transistors and 68 delay cells and took over three
 minutes for 14.5 us. It was rebuilt with 13 flip-flops and starved-inverter delay stages loaded
@@ -39,6 +39,11 @@ buffer inputs and 3.30 to its output (sampler deck at tt), the cause of the bits
 the inputs of the state flip-flops, and registered on the state's own clock, so they change with
 the state and cannot race it. The sampler deck at tt now gives 0.861 of the sense voltage at the
 buffer inputs and 8.73 at its output (`signoff sim benches/long.toml sampler --corner tt`).
+
+The paragraphs above describe the clock generator that kept the cycle state in its own
+flip-flops. That state now lives in brs_seq, and brs_clkgen latches it inside a handover window in
+which every select, reset and rail plate is held off, so the races above between the state and
+the rail decode cannot occur (doc/notes/clock_generator.rst). The plate check below still holds.
 
 The clkgen bench now checks the plates themselves: in phi1 the selected pair must have one rail
 plate on SNS_N, A or B positive while CHOP is high and negative while it is low, and the pair in
