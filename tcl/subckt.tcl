@@ -34,7 +34,46 @@ proc subckt_fix {text} {
     if {$ends != 1} {
         error "expected one commented .ends, found $ends"
     }
-    return [join $out \n]
+    set fixed [join $out \n]
+    subckt_case_check $fixed
+    return $fixed
+}
+
+# ngspice folds node names to lower case, so a net whose name differs from a port's only in case
+# silently shorts to it
+proc subckt_case_check {text} {
+    set devices {}
+    foreach line [split $text \n] {
+        if {[string match {+*} $line] && [llength $devices]} {
+            lset devices end "[lindex $devices end] [string range $line 1 end]"
+        } elseif {![string match {\**} $line] && [string trim $line] ne {}} {
+            lappend devices $line
+        }
+    }
+    set cell {}
+    foreach device $devices {
+        regsub -all {'[^']*'|"[^"]*"} $device {} device
+        set words [regexp -all -inline {\S+} $device]
+        if {[string tolower [lindex $words 0]] eq ".subckt"} {
+            set cell [lindex $words 1]
+            array unset seen
+            set words [lrange $words 2 end]
+        } elseif {[string match .* [lindex $words 0]]} {
+            continue
+        } else {
+            set words [lrange $words 1 end]
+        }
+        foreach word $words {
+            if {[string first = $word] >= 0} {
+                continue
+            }
+            set key [string tolower $word]
+            if {[info exists seen($key)] && $seen($key) ne $word} {
+                error "nets $seen($key) and $word differ only in case in $cell"
+            }
+            set seen($key) $word
+        }
+    }
 }
 
 if {[info script] eq $::argv0} {

@@ -3,7 +3,8 @@ Clock generator and rail cells
 
 An internal net of the clock generator named run shorted the RUN port, because ngspice ignores
 case in node names. The net was renamed go. The same fault came back in the timing-only clock
-generator (doc/notes/clock_generator.rst); no netlist check rejects such names yet.
+generator (doc/notes/clock_generator.rst), and the netlist rule (tcl/subckt.tcl) now fails on any
+two names in a cell that differ only in case.
 
 The first clock generator held about 1340 transistors and 68 delay cells and took over three
 minutes for 14.5 us. It was rebuilt with 13 flip-flops and starved-inverter delay stages loaded
@@ -52,7 +53,8 @@ prints how long the check covered, so that a check that sees no selected pair ca
 ss_cold and ff_hot the error is 0 over 3.8 to 3.9 us of phi1, and the break-before-make gap is
 1.86 ns or more (`signoff sim` of the clkgen bench at each corner). A planted fault,
 tests/faults/clkgen_chop_swapped.patch, inverts the CHOP decode of the plates, so the sampler
-chops against the demodulator; the plate error then reads 15564 ns at tt.
+chops against the demodulator; the plate error then reads 15487 ns at tt in the timing-only clock
+generator (15564 ns in the one before).
 
 Logic-level measures returned inf at ff_hot, so the bench measures the voltage margin below the
 threshold instead.

@@ -77,8 +77,8 @@ Failures met
 ------------
 
 An internal net named p2 and another named p2d shorted the P2 and P2D ports, because ngspice ignores
-case in node names. The nets are now p2free and p2del. The netlist rule does not yet reject such
-pairs.
+case in node names. The nets are now p2free and p2del, and the netlist rule fails on any two names in a cell that
+differ only in case.
 
 The first latches had no load on their storage nodes. At ss_cold the simulator crossed the closing
 edge of the latch enable in a single 3 ns step and settled both pair latches in their other state,
