@@ -34,9 +34,6 @@ sampler: netlists rtl
 
 netlists: $(NETLISTS)
 
-# cells that place brs_dff read its symbol
-$(BUILD)/xschem/brs_clkgen.spice: xschem/brs_dff.sym
-
 $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(BUILD)/xschem $(BUILD)/xschem-home/$*/.xschem
 	HOME=$(abspath $(BUILD)/xschem-home/$*) XSCHEM_USER_LIBRARY_PATH=$(abspath xschem) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
