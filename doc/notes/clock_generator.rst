@@ -73,6 +73,24 @@ The timing figures come from the deck's run at 0.5 ns steps.
 
 Both state delays give the same figures to within 0.1 ns.
 
+Cost
+----
+
+On its own bench the cell costs 5.0 s for 10.5 us at tt with the 20 ns step limit (2502 accepted
+and 672 rejected time points, ngspice rusage, hand run of the deck in the run folder of
+`signoff sim signoff/bafrailsense.toml clkgen --corner tt --at state_ns=0.3`); the whole deck,
+with its 0.5 ns run and measures, takes 37 s.
+
+In the whole IP the rest of the circuit now sets the cost. Truncated copies of the chain deck at
+tt, powered up from 0 V with uic and KLU, run to 26 us and 36 us (development runs, two or three
+other runs on the machine), gave in the steady state between them 17.3 s of one core per simulated
+microsecond and 480 accepted and 190 rejected time points a cycle. About 160 of those fall within
+10 ns of the rising CLK edge, where the comparator decides, and about 240 from 0 to 30 ns after
+the falling edge, where the handover makes the plates and the buffer settle. Because d_cosim is
+an XSPICE device, ngspice lowers trtol from 7 to 1 for the whole circuit. With `set xtrtol=7` the
+same pair of runs gave 14.1 s per microsecond and 161 accepted and 55 rejected time points a
+cycle; whether the chain's figures hold with it has not been run.
+
 Failures met
 ------------
 
