@@ -2,8 +2,9 @@ Clock generator and rail cells
 ==============================
 
 An internal net of the clock generator named run shorted the RUN port, because ngspice ignores
-case in node names. The net is now go, and the netlists are checked for names that differ only
-in case.
+case in node names. The net was renamed go. The same fault came back in the timing-only clock
+generator (doc/notes/clock_generator.rst), and the netlist rule (tcl/subckt.tcl) now fails on any
+two names in a cell that differ only in case.
 
 The first clock generator held about 1340 transistors and 68 delay cells and took over three
 minutes for 14.5 us. It was rebuilt with 13 flip-flops and starved-inverter delay stages loaded
@@ -40,6 +41,11 @@ the inputs of the state flip-flops, and registered on the state's own clock, so 
 the state and cannot race it. The sampler deck at tt now gives 0.861 of the sense voltage at the
 buffer inputs and 8.73 at its output (`signoff sim benches/long.toml sampler --corner tt`).
 
+The paragraphs above describe the clock generator that kept the cycle state in its own
+flip-flops. That state now lives in brs_seq, and brs_clkgen latches it inside a handover window in
+which every select, reset and rail plate is held off, so the races above between the state and
+the rail decode cannot occur (doc/notes/clock_generator.rst). The plate check below still holds.
+
 The clkgen bench now checks the plates themselves: in phi1 the selected pair must have one rail
 plate on SNS_N, A or B positive while CHOP is high and negative while it is low, and the pair in
 reset both on SNS_P. It integrates the time any of the four plates is in the wrong state, and also
@@ -47,7 +53,8 @@ prints how long the check covered, so that a check that sees no selected pair ca
 ss_cold and ff_hot the error is 0 over 3.8 to 3.9 us of phi1, and the break-before-make gap is
 1.86 ns or more (`signoff sim` of the clkgen bench at each corner). A planted fault,
 tests/faults/clkgen_chop_swapped.patch, inverts the CHOP decode of the plates, so the sampler
-chops against the demodulator; the plate error then reads 15564 ns at tt.
+chops against the demodulator; the plate error then reads 15487 ns at tt in the timing-only clock
+generator (15564 ns in the one before).
 
 Logic-level measures returned inf at ff_hot, so the bench measures the voltage margin below the
 threshold instead.
