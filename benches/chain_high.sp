@@ -3,13 +3,13 @@ whole IP at 60 mV, the top of the stable range, with both integrators' swings ov
 .options klu
 
 * sequence in clock cycles: RST_N and RAIL_OK synchronised, the hold, the wait for the first FRAME
-* after RUN (3 cycles with brs_clkgen at tt, 4 allowed), the guard, then the window from MRST and the BIT latency
+* after RUN (3 cycles from brs_seq, 6 allowed), the guard, then the window from MRST and the BIT latency
 .param tcyc = 500n
 .param tramp = 3u
 .param trst = 4u
 .param n_sync = 4
 .param n_hold = 32
-.param n_frame = 4
+.param n_frame = 6
 .param n_guard = 32
 .param n_window = 256
 .param n_latency = 2

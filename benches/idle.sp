@@ -3,13 +3,13 @@ whole IP supply currents, clock running, sink off, over two chop periods after M
 .options klu
 
 * sequence in clock cycles: RST_N and RAIL_OK synchronised, the hold, the wait for the first FRAME
-* after RUN (3 cycles with brs_clkgen at tt, 4 allowed), the guard, then two chop periods from MRST
+* after RUN (3 cycles from brs_seq, 6 allowed), the guard, then two chop periods from MRST
 .param tcyc = 500n
 .param tramp = 3u
 .param trst = 4u
 .param n_sync = 4
 .param n_hold = 32
-.param n_frame = 4
+.param n_frame = 6
 .param n_guard = 32
 .param n_average = 32
 .param tstop = {trst + (n_sync + n_hold + n_frame + n_guard + n_average) * tcyc}
