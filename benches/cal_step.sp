@@ -50,8 +50,7 @@ cbit bit 0 20f
 cframe frame 0 20f
 
 .options klu
-.save v(vdd) v(xdut.mrst) v(xdut.sink_en) v(xdut.bop) v(xdut.bon) v(sns_p) v(sns_n) v(bench_temp)
-* the sink-on window closes about 85 us in, 64 us after the sequence starts
+.save v(vdd) v(xdut.run) v(xdut.mrst) v(xdut.sink_en) v(xdut.p1) v(xdut.bop) v(xdut.bon) v(sns_p) v(sns_n) v(bench_temp)
 .tran 0.5n 87u 0 20n uic
 
 .control
@@ -59,12 +58,14 @@ set num_threads=1
 run
 let vmid = 0.5 * v(vdd)[length(v(vdd)) - 1]
 
-* sequence, from the sequencer's own outputs
+* sequence, from the sequencer's own outputs, after RUN so that no power-up glitch counts
+* MRST falls once as the guard starts and once as each window opens
 * the sink-off window ends as SINK_EN rises, and the sink-on window as it falls
-meas tran t_mrst when v(xdut.mrst)=vmid fall=1
-meas tran t_off_start when v(xdut.mrst)=vmid fall=2
+meas tran t_run when v(xdut.run)=vmid rise=1
+meas tran t_mrst when v(xdut.mrst)=vmid fall=1 td=$&t_run
+meas tran t_off_start when v(xdut.mrst)=vmid fall=2 td=$&t_run
 meas tran t_sink_on when v(xdut.sink_en)=vmid rise=1
-meas tran t_on_start when v(xdut.mrst)=vmid fall=3
+meas tran t_on_start when v(xdut.mrst)=vmid fall=3 td=$&t_run
 meas tran t_sink_off when v(xdut.sink_en)=vmid fall=1
 
 * the last chop period of each window, so the sink has had its guard and the window its start
@@ -77,16 +78,33 @@ meas tran vsd_off avg vsd from=$&off_from to=$&t_sink_on
 meas tran vbo_on avg vbo from=$&on_from to=$&t_sink_off
 meas tran vsd_on avg vsd from=$&on_from to=$&t_sink_off
 
+* the buffer output where the modulator takes it, as phi1 opens Cs, over the 16 cycles of each
+* stretch, which hold eight cycles of either chop phase
+let sampled_off = 0
+let sampled_on = 0
+let k = 1
+while k le 16
+  meas tran vs_off find vbo when v(xdut.p1)=vmid fall=$&k td=$&off_from
+  meas tran vs_on find vbo when v(xdut.p1)=vmid fall=$&k td=$&on_from
+  let sampled_off = sampled_off + vs_off / 16
+  let sampled_on = sampled_on + vs_on / 16
+  let k = k + 1
+end
+
 * 20 mA on the shunt at the simulator's temperature
 let temp_c = v(bench_temp)[0]
 let step_ideal = 20m * 10m * (1 + 3.9e-3 * (temp_c - 25))
 
-let front_gain = vbo_off / vsd_off
-let cal_step = (vbo_on - vbo_off) / front_gain
+let front_gain = sampled_off / vsd_off
+let cal_step = (sampled_on - sampled_off) / front_gain
 let cal_step_uv = cal_step * 1e6
 let cal_step_err_pct = 100 * (cal_step / step_ideal - 1)
 let sense_step_uv = (vsd_on - vsd_off) * 1e6
 let vsense_mv = vsd_off * 1000
+
+* the same step from the time average of the buffer output, spikes at the handover included
+let front_gain_avg = vbo_off / vsd_off
+let cal_step_avg_uv = (vbo_on - vbo_off) / front_gain_avg * 1e6
 
 let t_mrst_us = t_mrst * 1e6
 let t_off_start_us = t_off_start * 1e6
@@ -110,6 +128,9 @@ else
   echo "sense_step_uv = $&sense_step_uv"
   echo "cal_step_uv = $&cal_step_uv"
   echo "cal_step_err_pct = $&cal_step_err_pct"
+  echo "front_gain_avg = $&front_gain_avg"
+  echo "cal_step_avg_uv = $&cal_step_avg_uv"
+  wrdata cal_step.txt vbo v(xdut.p1) v(xdut.sink_en)
 end
 .endc
 .end

@@ -28,11 +28,13 @@ vrail rail_s 0 pwl(0 0 {tramp} {vrail})
 rrail rail_s vrail 0.05
 
 * shunt, kelvin lines, and a load that draws its current as the rail comes up
-rsh vrail load 10m tc1=3.9e-3
+* the shunt is 10 mOhm at 25 C, so its model carries its own tnom
+.model shunt r(tnom=25 tc1=3.9e-3)
+rsh vrail load 10m shunt
 lsh load load_l 0.5n
 rsp vrail sns_p 20m
 rsn load sns_n 20m
-bload load_l 0 i = {vsense} / (10m * (1 + 3.9e-3 * (temper - 25))) * min(max(v(vrail) / {vrail}, 0), 1)
+bload load_l 0 i = {vsense} / (10m * (1 + 3.9e-3 * (temper - 25))) * min(max(v(rail_s) / {vrail}, 0), 1)
 
 * references
 iref vdd iref pwl(0 0 {tramp} 10u)

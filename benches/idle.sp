@@ -28,7 +28,9 @@ vrail rail_s 0 pwl(0 0 {tramp} {vrail})
 rrail rail_s vrail 0.05
 
 * shunt, kelvin lines, and a load that draws its current as the rail comes up
-rsh vrail load 10m tc1=3.9e-3
+* the shunt is 10 mOhm at 25 C, so its model carries its own tnom
+.model shunt r(tnom=25 tc1=3.9e-3)
+rsh vrail load 10m shunt
 lsh load load_l 0.5n
 rsp vrail sns_p_l 20m
 rsn load sns_n_l 20m
@@ -37,7 +39,7 @@ vasp sns_p_l sns_p 0
 vasn sns_n_l sns_n 0
 vapin vrail vrail_pin 0
 vaisnk load isnk_pin 0
-bload load_l 0 i = {vsense} / (10m * (1 + 3.9e-3 * (temper - 25))) * min(max(v(vrail) / {vrail}, 0), 1)
+bload load_l 0 i = {vsense} / (10m * (1 + 3.9e-3 * (temper - 25))) * min(max(v(rail_s) / {vrail}, 0), 1)
 
 * references
 iref vdd iref pwl(0 0 {tramp} 10u)

@@ -1,15 +1,15 @@
 .subckt brs_modulator INP INN VREFP VREFN VCM P1 P1D P2 P2D CHOP CHOPB CLK MRST IBN1 IBN2 BIT VDD VSS
 
 * first integrator, sampling and dac branches
-* cs1 / cd1 = 1.546 with the perimeter counted (0.917 and 0.593 pF at typical), because the buffer
-* output that phi1 leaves on cs1 is 8.99 times the sense voltage at tt, and 8.99 x 1.546 = 13.9 maps
+* cs1 / cd1 = 1.515 with the perimeter counted (0.898 and 0.593 pF at typical), because the buffer
+* output that phi1 leaves on cs1 is 9.18 times the sense voltage at tt, and 9.18 x 1.515 = 13.9 maps
 * +-72 mV onto the 1 V reference
 xsi1p INP i1p P1D VDD VSS brs_sw_cs
 xsi1n INN i1n P1D VDD VSS brs_sw_cs
 xsz1p i1p VCM P2D VDD VSS brs_sw_cs
 xsz1n i1n VCM P2D VDD VSS brs_sw_cs
-xcs1p t1p i1p sky130_fd_pr__cap_mim_m3_1 W=21.221 L=21.221 MF=1
-xcs1n t1n i1n sky130_fd_pr__cap_mim_m3_1 W=21.221 L=21.221 MF=1
+xcs1p t1p i1p sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1
+xcs1n t1n i1n sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1
 xdac1 VREFP VREFN BIT BITB P2D d1p d1n VDD VSS brs_dac
 xsd1p d1p VCM P1D VDD VSS brs_sw_cs
 xsd1n d1n VCM P1D VDD VSS brs_sw_cs
