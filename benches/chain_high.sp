@@ -32,6 +32,10 @@ rrail rail_s vrail 0.05
 .model shunt r(tnom=25 tc1=3.9e-3)
 rsh vrail load 10m shunt
 lsh load load_l 0.5n
+* the load's own decoupling at the end of the trace, 10 uF ceramic with 5 mOhm of ESR; without it
+* the 0.5 nH and the load node ring at GHz with almost no damping after each rail switch edge
+cdec_load load load_esr 10u
+resr_load load_esr 0 5m
 rsp vrail sns_p 20m
 rsn load sns_n 20m
 bload load_l 0 i = {vsense} / (10m * (1 + 3.9e-3 * (temper - 25))) * min(max(v(rail_s) / {vrail}, 0), 1)

@@ -61,8 +61,8 @@ xsample_p outp cs_p p1 vdd 0 brs_sw_cs
 xsample_n outn cs_n p1 vdd 0 brs_sw_cs
 xdump_p cs_p virtual_ground p2 vdd 0 brs_sw_cs
 xdump_n cs_n virtual_ground p2 vdd 0 brs_sw_cs
-xcs_p cs_p 0 sky130_fd_pr__cap_mim_m3_1 W=21.221 L=21.221 MF=1 m=1
-xcs_n cs_n 0 sky130_fd_pr__cap_mim_m3_1 W=21.221 L=21.221 MF=1 m=1
+xcs_p cs_p 0 sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1 m=1
+xcs_n cs_n 0 sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1 m=1
 
 * wire-load estimates, and the rest of the modulator on its clocks
 cwire_outp outp 0 30f
