@@ -30,6 +30,22 @@ R19  high     1.0 V on Rs with bodies at VSS leaves the sink short at ss_cold  0
 R20  high     cascode substrate current, 1.4 to 1.7 % at 5.5 V, bypasses Rs    bodies on sources return it through Rs                 sink at 5.5 V printing isub_ua; built, met
 R21  high     a plain count difference errs by 2 counts in GAIN                accumulated running count, 8 fraction bits             sequencer bench with a known bitstream; not built
 R22  medium   three chopped residues and the modulator input add to 17 uV      5.8 uV a residue, 5 uV at the modulator input          mod_offset with 8 samples; not built
+R23  high     chain deck at 31 s of one core per simulated us, about 600       cycle state in brs_seq, brs_clkgen timing only in 157  rusage of the chain deck at tt in the README; other
+              time points a cycle; no whole-IP row fits in CI                  transistors of its own; xtrtol keeps trtol at 7        corners not profiled; CI time on a clean clone
+R24  high     every whole-IP operating point fails and falls back to a slow    every transient deck powers up from 0 V with uic and   the decks themselves; built
+              transient one that leaves latches metastable                     KLU, supplies ramping through their source resistance
+R25  high     kit cells in brs_clkgen: a nand2 stack node at 3.04 V, kit       brs_clkgen from gates of its own with junction areas,  clkgen at every corner, met; startup at every corner
+              flip-flops flipping between clock edges                          no counter                                             in both orders; run at tt only, outside CI
+R26  high     bench lengths ended before their windows                         lengths from each deck's sequence; times of MRST and   each deck prints them; a cut window leaves its
+                                                                               the window's end printed                               figures out, so the row fails; built
+R27  high     a 70 us startup run cannot show a valid bitstream 50 us after    startup runs 90 us past the later rail's 90 % point    startup in both orders; run at tt only, outside CI
+              the later rail
+R28  high     with mod_offset and chain_high outside CI, 72 uV from the first  mod_offset and chain_high in CI where the CI time      mod_offset and chain_high in benches/long.toml, not
+              integrator's switches and DAC passes every CI row                allows, the model's 60 mV transfer from block runs     yet in CI; see signoff/pending
+R29  high     device evaluation alone fills 10 s per us at 887 transistors;    idle keeps brs_seq in d_cosim; the logic's current     idle in CI with d_cosim; the logic's own current
+              an idle bench with brs_seq as kit cells costs 65 CPU-minutes     added from its gate-level netlist once synthesised     waits for the flow
+R30  high     front gain 8.93 at tt and 9.41 at ss_cold: plate-to-gate charge  front gain within 1.5 % of nominal at every corner     cal_step prints front_gain at every corner; no row
+              sharing does not track over process and temperature                                                                     yet
 ==== ======== ================================================================ ====================================================== ===================================================
 
 The sink bench prints the substrate current of both 5 V devices. It is largest at ss_cold with a

@@ -46,7 +46,7 @@ must also take the held state.
 | P1 rises | fourth starved stage, after P2D |
 
 The rail plates are released only after a cycle that ran phi1, taken from a slow node that P1
-discharges and two PMOS of L = 10 um recharge well after the window has closed. In the held state
+discharges and one PMOS of L = 8 um recharges well after the window has closed. In the held state
 nothing moves. P2 and P2D
 are gated by the state lines directly, since these are static through phi2; a latched copy would
 change inside the window and cut a short P2 pulse when the generator stops. Each latch's storage node
@@ -114,5 +114,11 @@ The rail plates were first released in every window, including the held ones, so
 switch opened for a few ns each cycle during the hold. They are now released only after a cycle
 that ran phi1. A first version of that slow node used a single PMOS of L = 20 um. At ss_cold
 its model has a negative channel-length modulation parameter, which ngspice reports only with its
-model check on, and the sign-off runs switch the check off. It is now two PMOS of L = 10 um in
-series.
+model check on, and the sign-off runs switch the check off. Two PMOS of L = 10 um in series came
+next. In the whole IP the node between them swung to -20.7 V at every falling CLK edge (a chain
+deck at tt saved from 26 to 28 us) and to 25 V in the startup runs at tt, where the stress pass
+named the upper device (18.2 V from drain to source lasting over 1 ns), while the slow node itself
+recharged only to 0.92 V within phi2. No device path drives such a swing; the long-channel charge
+model at that small internal node does. The node was also where the whole IP spent most of its
+shortest time steps. It is now a single PMOS of L = 8 um, with no internal node, and the clkgen rows
+hold at every corner with both state delays (the hold leak at ss_cold fell from 76 mV to 40 mV).
