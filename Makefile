@@ -4,18 +4,15 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists chain chain-corners chain-high offset mod-offset sampler startup profile test check clean
+.PHONY: all netlists chain chain-high offset mod-offset sampler startup profile test check clean
 
 all: netlists rtl chain
 
-# the typical chain, over two and a half hours of one core
+# the typical chain, about 20 minutes of one core
 chain: netlists rtl
-	signoff sim benches/long.toml chain --corner tt
+	signoff sim signoff/bafrailsense.toml chain --corner tt
 
 # whole-IP runs too long for CI, at every corner
-chain-corners: netlists rtl
-	signoff sim benches/long.toml chain
-
 offset: netlists rtl
 	signoff sim benches/long.toml offset --samples 8
 

@@ -21,8 +21,8 @@ VRAIL --+--[ Rsh 10 mOhm ]--+--> load
           | chop demod    |             | 2x brs_ota,      |
           +---------------+             | brs_sarm, brs_dac|
                                         +------------------+
-  brs_clkgen (phases, pair select, CHOP, FRAME), brs_bias (IREF to biases, VCM_IN, VCM_OUT)
-  brs_seq (windows, SINK_EN, MRST, GAIN, READ)
+  brs_clkgen (phases, handover, selects, resets, rail plates, CHOP), brs_bias (IREF to biases, VCM_IN, VCM_OUT)
+  brs_seq (cycle state, FRAME, windows, SINK_EN, MRST, GAIN, READ)
 ```
 
 ## Host arithmetic
@@ -38,57 +38,35 @@ its drift, the buffer gain and the ADC reference cancel in the ratio.
 
 ## Results
 
-Whole-IP figures, schematic transistors, from the runs named in the last column.
+Whole-IP figures, schematic transistors, from the runs named in the last column. The decks power
+up from 0 V with `uic` and KLU and run as long as their sequence (see Simulation cost).
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| mean_20mv_tt, bitstream mean at 20 mV over 256 cycles from MRST | +-1.5 %FS | 0.64062 (164 of 256) at 19.845 mV, 0.81 %FS, met, both with brs_clkgen before its plate-timing change and with the current one (deck then ending at 178 us) | `signoff sim benches/long.toml chain --corner tt` (make chain), development run |
-| chain_high at 60 mV (project row) | +-3 %FS | 2.43 %FS; first integrator 0.441 to 1.551 V, over the 1.5 V of chain_high_y1_high; second 0.66 to 1.20 V; same brs_clkgen | `signoff sim benches/long.toml chain_high --corner tt`, development run |
-| idle_core, typical VDD current with the sink off | 800 uA | 561.96 uA | idle bench at tt in CI (`signoff run`), averaged over 36 to 50 us |
-| idle_rail, typical rail current with the sink off | 50 uA | 6.574 uA | same run |
-| offset, input-referred, untrimmed | 25 uV | 0.97 to 5.63 uV over samples 1 to 4 at tt (gear integration, current brs_clkgen, load decoupled); samples 5 to 8 were stopped to free cores for the chain run, so the row stays open | `signoff sim benches/long.toml offset --corner tt --samples 8`, development run |
-| mod_offset, modulator input offset at the sense input (project row) | 5 uV | 4.80 uV at tt without mismatch, with trapezoidal integration; the deck now uses gear integration and has not been rerun | `signoff sim benches/long.toml mod_offset --corner tt --samples 0` |
-| front-end gain, sense input to the buffer output that phi1 leaves on Cs1 | 13.9 / (Cs1 / Cdac1) = 8.99 | 8.93 at tt (8.67 averaged over a chop period, 0.855 at the buffer inputs) with the current brs_clkgen and the load decoupled; 9.41 at ss_cold and 9.03 at ff_hot before those changes | `signoff sim benches/long.toml sampler --corner X` |
-| startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 3.04 V with VDD first, 2.97 V with the rail first, gate to source of an NMOS in the kit nand2_1 x16 of brs_clkgen, not met; brs_clkgen before its plate-timing change | `signoff sim benches/long.toml startup --corner tt --at rail_first=0,1`, development run |
-| startup_valid, time to a valid bitstream | 50 us | 13.76 us in both orders, met at tt; same run | same run |
-
-The chain runs' calibration steps, 129.8 and 127.2 uV against the 200 uV that 20 mA gives on 10 mOhm, are not
-figures: their sink-on window ran 0.5 us past the end of the run and no longer spanned a chop period.
-The chain deck no longer carries a calibration pulse. It runs the product build of brs_seq, and the
-calibration step has a bench of its own.
-
-Every figure in the table above comes from decks that computed an operating point. The whole-IP
-decks now power up from 0 V and run as long as their sequence, as described under Simulation cost,
-and have not been run at full length since.
+{{CHAIN_ROWS}}
+| cal_step, calibration step referred to the input by the same run's front gain (project row) | +-2 % of 20 mA x Rsh(T) | {{CAL_ROW}} | `signoff sim benches/long.toml cal_step`, development run with the configuration of this commit |
+| front gain, sense input to the buffer output that phi1 leaves on Cs1 | 13.9 / (Cs1 / Cdac1) = 8.99 | {{GAIN_ROW}} | same cal_step runs |
+| idle_core, typical VDD current with the sink off | 800 uA | 560.17 uA, met | `signoff sim signoff/bafrailsense.toml idle --corner tt`, averaged over the two chop periods from MRST (39.5 to 55.5 us), development run |
+| idle_rail, typical rail current with the sink off | 50 uA | 10.42 uA, met | same run |
+{{STARTUP_ROWS}}
+| offset, input-referred, untrimmed | 25 uV | no run with the present brs_clkgen; 0.97 to 5.63 uV over samples 1 to 4 at tt with the previous clock generator and an operating point | `signoff sim benches/long.toml offset --corner tt --samples 8`, an earlier development run |
+| mod_offset, modulator input offset at the sense input (project row) | 5 uV | no run with the present brs_clkgen; 4.80 uV at tt without mismatch with the previous one | `signoff sim benches/long.toml mod_offset --corner tt --samples 0`, an earlier run |
+| chain_high at 60 mV (project row) | +-3 %FS | no run with the present brs_clkgen; 2.43 %FS at tt with the previous one, first integrator up to 1.551 V against 1.5 V | `signoff sim benches/long.toml chain_high --corner tt`, an earlier run |
 
 ## Status
 
 Every block exists at transistor level: the leaf cells as xschem schematics, the levels above as
 SPICE (spice/brs_core.sp, spice/brs_modulator.sp, spice/bafrailsense.sp), and the calibration
 sequencer as SystemVerilog (rtl/brs_seq.sv), which runs inside ngspice through d_cosim with Icarus
-and drives the analog through kit buffers. The whole-IP transients are slow: with about 1400
-transistors, 660 of them in the clock generator, ngspice needs about 50 s of one core per simulated
-microsecond, so a 256-cycle chain run takes about three hours a corner. The chain, offset and
-startup benches are therefore make targets (benches/long.toml) and not part of CI, and their rows
-stay in signoff/pending with the figures of their last runs. Only the typical corner has been run.
+and drives the analog through kit buffers. brs_seq now keeps the cycle state (the 16-cycle chop
+count, FRAME, the pair and the chop phase) and sets up the next cycle on the rising CLK edge.
+brs_clkgen is timing only, 157 transistors of its own with junction areas and no kit cells, and
+takes the state into latches inside its handover window (doc/notes/clock_generator.rst).
 
-The first whole-IP runs found the front end passing only 0.33 of the sense voltage to the buffer
-inputs. The clock generator's rail-plate flip-flops raced the pair state, so pair B never sampled
-(doc/notes/clock_and_rail.rst). With that fixed and Cs1 / Cdac1 set to 1.546, the chain at tt gave
-0.81 %FS at 20 mV and a valid bitstream 13.76 us after power-up in either order. The first
-integrator lost part of its state at every chop edge, which gave the modulator an offset of 31.7 uV
-at the sense input; its input chopper now turns in the gap before phi1
-(doc/notes/modulator_offset.rst).
+{{STATUS_CI}}
 
-The offset with mismatch, 0.75 to 218 uV before, had three causes (doc/notes/offset_sampling.rst):
-the offset bench's load node rang with the shunt's 0.5 nH, the rail plates moved 0.3 ns after the
-top-plate resets opened, and trapezoidal integration rang on the reset edges. The offset and sampler
-decks now decouple the load, brs_clkgen moves the plates 5 ns after the resets open (clkgen_rst_guard,
-at least 3 ns at every corner), and the offset and mod_offset decks use gear integration. The chain_high
-and startup figures above come from runs started before the brs_clkgen change; the chain ran with both.
-
-The startup stress row fails on the inner node of a kit nand2, which the kit's cell netlists leave
-without junction capacitance (doc/notes/kit_cell_stack_node.rst); it is open in signoff/pending.
+The chain_high, offset, mod_offset and startup benches stay make targets in benches/long.toml.
+Their rows are open in signoff/pending, and the figures above for them come from earlier designs.
 
 ## Leaf cells
 
@@ -104,11 +82,11 @@ column gives the worst over tt, ss_cold and ff_hot from `signoff run`, where a r
 | brs_fdda | gain-10 chopped FDDA, resistive-average CMFB | pm_buffer | 76.3 / 67.2 deg (dm / cm), gain 10.13, raw offset 0.285 mV (1 sigma, 8 samples), 14.7 nV/rtHz, 275 uA, 1.96 pF input | 74.9 / 67.0 deg, 18.5 nV/rtHz |
 | brs_ota | two-stage Miller OTA with CMFB, both integrators | pm_ota | 71.9 / 74.6 deg, 75.1 dB, 20.1 MHz, 109 uA; second integrator at 7 uA bias 81.7 / 75.7 deg | 65.2 / 60.0 deg, 14.2 MHz at ff_hot |
 | brs_chop, brs_sw_mid, brs_sw_cs, brs_sw_hold | first-integrator chopper, low-threshold transmission gates, plate hold | switch | settling 10.1 ns over 0.4 to 1.4 V, hold 84 uA at 0.1 V | 13.0 ns at ss_cold |
-| brs_sarm, brs_dac | StrongARM with NOR latch, reference switches | sarm | 0.61 ns decision for 1 mV | 1.08 ns at ss_cold |
-| brs_clkgen, brs_dff | non-overlapping phases, pair select, rail controls, CHOP, FRAME; flip-flop with loaded latch nodes | clkgen | 3.3 / 3.9 ns non-overlap, 2.3 ns break-before-make, 8.001 us CHOP and 8.000 us FRAME, rail plates 0 ns in error over 3.9 us of phi1, plates move 5.1 ns after a reset opens | 1.9 ns non-overlap, 1.7 ns break-before-make and a 4.2 ns reset guard at ff_hot |
+| brs_sarm, brs_dac | StrongARM with NOR latch, reference switches; brs_dff, flip-flop with loaded latch nodes for BIT and the chopper timing | sarm | 0.61 ns decision for 1 mV | 1.08 ns at ss_cold |
+| brs_clkgen | non-overlapping phases and delayed copies, handover window, state latches, selects, resets, rail plates, CHOP | clkgen, state lines 0.3 and 3 ns after CLK | 5.12 / 3.50 ns non-overlap, 5.85 ns break-before-make, plates move 10.1 ns after a reset opens, rail plates 0 ns in error over 3.86 us of phi1, 122 to 126 time points a cycle | 2.47 ns non-overlap, 3.70 ns break-before-make and a 6.51 ns reset guard at ff_hot |
 | brs_railok | rail detector with hysteresis, RAIL_OK on VDD | railok | trips 2.20 to 2.23 V rising, 1.94 to 1.96 V falling, 8 samples | 1.74 to 2.45 V |
 | brs_lshift, brs_lshift_on, brs_railsw | rail-referenced level shifters and gate drivers, rail switch | railsw | plate settles in 54 to 62 ns, switches come up in their power-up state | 66 ns |
-| brs_seq (SystemVerilog, d_cosim) | windows, GAIN from accumulated running counts, READ, RAIL_OK handling | seq_smoke | READ 24 and GAIN 4288 for 3/8 and 5/8 bit patterns, both flags cleared when RAIL_OK falls in a reading window | logic, tt only |
+| brs_seq (SystemVerilog, d_cosim) | cycle state and FRAME, windows, GAIN from accumulated running counts, READ, RAIL_OK handling | seq_smoke | READ 24 and GAIN 4288 for 3/8 and 5/8 bit patterns, CHOP and FRAME periods 8 us, two reset-only cycles after RUN, both flags cleared when RAIL_OK falls in a reading window | logic, tt only |
 
 With VDD ramping in 2 us and the rail absent, RAIL_OK rises to 1.34 V at tt (1.22 V at ss_cold,
 1.04 V at ff_hot) for about 0.5 us before it settles low (railok bench, rail_ok_powerup_v, 8
@@ -116,8 +94,10 @@ samples a corner). The comparator's output stage pulls up through a pfet of L = 
 the likely cause, but this has not been examined. The whole-IP decks hold RST_N low until both
 supplies are up.
 
-Two rows are open: the first OTA's gain-bandwidth is 14.2 MHz at ff_hot against 15 MHz, and the
-whole-chain rows wait for the assembled chain.
+One leaf row is open: the first OTA's gain-bandwidth is 14.2 MHz at ff_hot against 15 MHz.
+
+The clkgen figures come from `signoff sim signoff/bafrailsense.toml clkgen --corner X --at
+state_ns=0.3,3` at tt, ss_cold and ff_hot (schematic). Both state delays agree within 0.1 ns.
 
 The buffer's phase margins are computed from its closed-loop transfer to the feedback pair's gates
 (T = H / (1 - H)), which holds because the signal and feedback pairs are identical and the divider
