@@ -30,7 +30,7 @@ R19  high     1.0 V on Rs with bodies at VSS leaves the sink short at ss_cold  0
 R20  high     cascode substrate current, 1.4 to 1.7 % at 5.5 V, bypasses Rs    bodies on sources return it through Rs                 sink at 5.5 V printing isub_ua; built, met
 R21  high     a plain count difference errs by 2 counts in GAIN                accumulated running count, 8 fraction bits             sequencer bench with a known bitstream; not built
 R22  medium   three chopped residues and the modulator input add to 17 uV      5.8 uV a residue, 5 uV at the modulator input          mod_offset with 8 samples; not built
-R23  high     chain deck at 31 s of one core per simulated us, about 600       cycle state in brs_seq, brs_clkgen timing only in 157  rusage of the chain deck at tt in the README; other
+R23  high     chain deck at 31 s of one core per simulated us, about 600       cycle state in brs_seq, brs_clkgen timing only in 156  rusage of the chain deck at tt in the README; other
               time points a cycle; no whole-IP row fits in CI                  transistors of its own; xtrtol keeps trtol at 7        corners not profiled; CI time on a clean clone
 R24  high     every whole-IP operating point fails and falls back to a slow    every transient deck powers up from 0 V with uic and   the decks themselves; built
               transient one that leaves latches metastable                     KLU, supplies ramping through their source resistance
@@ -44,8 +44,8 @@ R28  high     with mod_offset and chain_high outside CI, 72 uV from the first  m
               integrator's switches and DAC passes every CI row                allows, the model's 60 mV transfer from block runs     yet in CI; see signoff/pending
 R29  high     device evaluation alone fills 10 s per us at 887 transistors;    idle keeps brs_seq in d_cosim; the logic's current     idle in CI with d_cosim; the logic's own current
               an idle bench with brs_seq as kit cells costs 65 CPU-minutes     added from its gate-level netlist once synthesised     waits for the flow
-R30  high     front gain 8.93 at tt and 9.41 at ss_cold: plate-to-gate charge  front gain within 1.5 % of nominal at every corner     cal_step prints front_gain at every corner; no row
-              sharing does not track over process and temperature                                                                     yet
+R30  high     front gain 8.93 at tt and 9.41 at ss_cold: plate-to-gate charge  front gain within 1.5 % of nominal at every corner     cal_step prints front_gain at every corner (9.14,
+              sharing does not track over process and temperature                                                                     9.31, 9.08 against 9.18); no row yet
 ==== ======== ================================================================ ====================================================== ===================================================
 
 The sink bench prints the substrate current of both 5 V devices. It is largest at ss_cold with a
@@ -72,4 +72,15 @@ P6   high     trapezoidal integration crossed each reset edge in one 1 ns      g
               step and rang; top-plate charge changed by up to 800 uV a cycle
 P7   high     3.04 V gate to source in the kit nand2 x16 of brs_clkgen: the    not resolved; the kit's cell netlists carry no         startup, both orders at tt; row open
               kit netlist leaves its stack node without junction capacitance   junction areas (doc/notes/kit_cell_stack_node.rst)
+P8   medium   RAIL_OK rises to 1.34 V for about 0.5 us while VDD ramps with    none yet; brs_seq needs 32 cycles of RAIL_OK before    railok deck prints rail_ok_powerup_v at every
+              the rail absent (1.22 V at ss_cold, 1.04 V at ff_hot)            RUN, so no run started from it                         corner; not resolved
+P9   high     run-detect node of brs_clkgen: the node between two L = 10 um    one PMOS of L = 8 um, no internal node                 clkgen at every corner with both state delays,
+              PMOS swung to -20.7 V and 25 V, 18.2 V of startup stress                                                                met; startup not rerun since
+P10  high     d_cosim made ngspice lower trtol to 1 for the whole circuit,     xtrtol=7 in both configurations                        chain at every corner with it, met; profiles in the
+              480 accepted time points a cycle                                                                                        README
+P11  high     cal_step misses at every corner (-62 %, +49.5 %, -2.75 %);       not found yet                                          cal_step in CI at every corner; open
+              the mean of one chop period moves by about 1 mV at the
+              buffer output from one period to another
+P12  high     3.73 V drain to source on a series PMOS of a NOR in brs_clkgen,  not resolved; the stack node needs a defined path or   startup at tt with the rail first; open
+              rail first at tt, as RUN starts the phases                       a gate order that never floats it
 ==== ======== ================================================================ ====================================================== ===================================================

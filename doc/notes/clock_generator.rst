@@ -53,7 +53,7 @@ change inside the window and cut a short P2 pulse when the generator stops. Each
 carries a 4 um by 4 um MIM capacitor, and the two pair latches have a 2 um by 2 um one from their
 inverted output to VDD, so they come up holding zero as VDD ramps.
 
-The cell has 157 transistors and 10 MIM capacitors, all drawn with junction areas. Every gate is
+The cell has 156 transistors and 10 MIM capacitors, all drawn with junction areas. Every gate is
 minimum width except the phase drivers (200 fF each) and the CHOP drivers (150 fF), which are sized
 for edges of about 1 ns.
 

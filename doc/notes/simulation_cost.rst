@@ -2,8 +2,9 @@ Simulation cost of the whole IP
 ===============================
 
 A whole-IP transient first cost about 31 s of one core per simulated microsecond in the steady
-state, so no whole-IP row could run in CI. Three changes brought a 170 us chain run to about 20
-minutes of one core at every corner.
+state, so no whole-IP row could run in CI. Three changes brought a 170 us chain run to 20 to 22
+minutes at every corner, with nine runs on the 8 cores (development runs of the chain bench named
+in the README).
 
 Power-up without an operating point
 -----------------------------------
@@ -16,7 +17,7 @@ Clock generator
 ---------------
 
 The first brs_clkgen held 663 of the IP's 1400 transistors, most of them in kit cells and in a chop
-counter. The cycle state moved into brs_seq and brs_clkgen became timing only, in 157 transistors
+counter. The cycle state moved into brs_seq and brs_clkgen became timing only, in 157 transistors (156 after the change below)
 (doc/notes/clock_generator.rst). The profile of the chain deck at tt between 26 and 34 us
 (`make profile BENCH=chain FROM=26u TO=34u CONFIG=benches/long.toml AT=tstop=1u`, three to four
 other runs on the machine) then gave 18.6 s per microsecond, with 482 accepted and 191 rejected time

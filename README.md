@@ -39,34 +39,51 @@ its drift, the buffer gain and the ADC reference cancel in the ratio.
 ## Results
 
 Whole-IP figures, schematic transistors, from the runs named in the last column. The decks power
-up from 0 V with `uic` and KLU and run as long as their sequence (see Simulation cost).
+up from 0 V with `uic` and KLU and run as long as their sequence (see Simulation cost). The
+development runs used the configuration of this commit; CI runs the same benches.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-{{CHAIN_ROWS}}
-| cal_step, calibration step referred to the input by the same run's front gain (project row) | +-2 % of 20 mA x Rsh(T) | {{CAL_ROW}} | `signoff sim benches/long.toml cal_step`, development run with the configuration of this commit |
-| front gain, sense input to the buffer output that phi1 leaves on Cs1 | 13.9 / (Cs1 / Cdac1) = 8.99 | {{GAIN_ROW}} | same cal_step runs |
-| idle_core, typical VDD current with the sink off | 800 uA | 560.17 uA, met | `signoff sim signoff/bafrailsense.toml idle --corner tt`, averaged over the two chop periods from MRST (39.5 to 55.5 us), development run |
-| idle_rail, typical rail current with the sink off | 50 uA | 10.42 uA, met | same run |
-{{STARTUP_ROWS}}
-| offset, input-referred, untrimmed | 25 uV | no run with the present brs_clkgen; 0.97 to 5.63 uV over samples 1 to 4 at tt with the previous clock generator and an operating point | `signoff sim benches/long.toml offset --corner tt --samples 8`, an earlier development run |
+| mean_20mv_tt, bitstream mean at 20 mV over 256 cycles from MRST | +-1.5 %FS | 163 of 256 (0.63672) at 20.000 mV, -0.625 %FS, met | `signoff sim signoff/bafrailsense.toml chain --corner tt`, development run |
+| mean_20mv, the same at every corner | +-3 %FS | 163 at ss_cold (-0.625 %FS), 162 at ff_hot (-1.75 %FS), met | `signoff sim signoff/bafrailsense.toml chain`, development run |
+| cal_step, calibration step referred to the input by the same run's front gain (project row) | +-2 % of 20 mA x Rsh(T) | -62.0 % at tt, +49.5 % at ss_cold, -2.75 % at ff_hot, not met (first attempt, see below) | `signoff sim signoff/bafrailsense.toml cal_step`, development run |
+| front gain, sense input to the buffer output that phi1 leaves on Cs1, mean of 16 samples | 13.9 / (Cs1 / Cdac1) = 9.18 | 9.14 at tt, 9.31 at ss_cold, 9.08 at ff_hot | same cal_step runs, sink-off window |
+| idle_core, typical VDD current with the sink off | 800 uA | 560.3 uA, met | `signoff sim signoff/bafrailsense.toml idle --corner tt`, averaged over the two chop periods from MRST (39.5 to 55.5 us), development run |
+| idle_rail, typical rail current with the sink off | 50 uA | 10.23 uA, met | same run |
+| startup_valid, time from the later rail to a valid bitstream | 50 us | 13.51 us at tt with the rail first, 13.50 us in both orders before the run-detect change, met there; no run at the other corners | `signoff sim benches/long.toml startup --corner tt --at rail_first=1`, development run (both orders: `--at rail_first=0,1` before the change) |
+| startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 3.73 V at tt with the rail first, drain to source of a series PMOS of a NOR in brs_clkgen as RUN starts the phases, not met; 18.2 V on the run-detect node in both orders before that node became one device | same runs |
+| offset, input-referred, untrimmed | 25 uV | no run with the present brs_clkgen; 0.97 to 5.63 uV over samples 1 to 4 at tt with the previous clock generator and an operating point | `signoff sim benches/long.toml offset --corner tt --samples 8`, an earlier run |
 | mod_offset, modulator input offset at the sense input (project row) | 5 uV | no run with the present brs_clkgen; 4.80 uV at tt without mismatch with the previous one | `signoff sim benches/long.toml mod_offset --corner tt --samples 0`, an earlier run |
 | chain_high at 60 mV (project row) | +-3 %FS | no run with the present brs_clkgen; 2.43 %FS at tt with the previous one, first integrator up to 1.551 V against 1.5 V | `signoff sim benches/long.toml chain_high --corner tt`, an earlier run |
+
+The cal_step row misses by a wide margin and in both directions. The sense step itself is right
+(201.8 uV at tt against the 201.6 uV that 20 mA gives on the shunt at 27 C), and so is the front
+gain. The 16 buffer-output samples of one chop period spread over 65 mV, and the mean of one chop
+period moves by about 1 mV at the buffer output from one period to another, which is as large as
+the 1.8 mV step the row must resolve to 2 %. The bench averages one chop period in each window,
+since a longer short-window build of brs_seq stretches the run by 32 us a period. Load decoupling
+at the trace end moved the figures (43.5 %, -0.69 % and 15.3 % before it) without bringing them
+closer. The cause is not found yet, and the row is open in signoff/pending.
+
+The front gain came out at 9.18 in the sampler deck with the new clock generator (8.93 before), so
+Cs1 was reduced from 21.221 um to 21 um square, giving Cs1 / Cdac1 = 1.515. The chain runs above
+have that Cs1. With the previous Cs1, and the bench's sense voltage at 19.46 mV because its load
+followed the rail after its source resistance, the same chain read 164, 163 and 164 ones.
 
 ## Status
 
 Every block exists at transistor level: the leaf cells as xschem schematics, the levels above as
 SPICE (spice/brs_core.sp, spice/brs_modulator.sp, spice/bafrailsense.sp), and the calibration
 sequencer as SystemVerilog (rtl/brs_seq.sv), which runs inside ngspice through d_cosim with Icarus
-and drives the analog through kit buffers. brs_seq now keeps the cycle state (the 16-cycle chop
-count, FRAME, the pair and the chop phase) and sets up the next cycle on the rising CLK edge.
-brs_clkgen is timing only, 157 transistors of its own with junction areas and no kit cells, and
-takes the state into latches inside its handover window (doc/notes/clock_generator.rst).
+and drives the analog through kit buffers. brs_seq keeps the cycle state (the 16-cycle chop count,
+FRAME, the pair and the chop phase) and sets up the next cycle on the rising CLK edge. brs_clkgen
+is timing only, 156 transistors of its own with junction areas and no kit cells, and takes the
+state into latches inside its handover window (doc/notes/clock_generator.rst).
 
-{{STATUS_CI}}
-
-The chain_high, offset, mod_offset and startup benches stay make targets in benches/long.toml.
-Their rows are open in signoff/pending, and the figures above for them come from earlier designs.
+CI judges the chain, cal_step and idle benches with the whole IP at the corners their rows name.
+The startup, offset, mod_offset and chain_high benches stay make targets in benches/long.toml,
+because their 57 whole-IP and front-end runs do not fit in CI's time beside them, and their rows
+are open in signoff/pending. Only startup has run with the new clock generator.
 
 ## Leaf cells
 
@@ -83,7 +100,7 @@ column gives the worst over tt, ss_cold and ff_hot from `signoff run`, where a r
 | brs_ota | two-stage Miller OTA with CMFB, both integrators | pm_ota | 71.9 / 74.6 deg, 75.1 dB, 20.1 MHz, 109 uA; second integrator at 7 uA bias 81.7 / 75.7 deg | 65.2 / 60.0 deg, 14.2 MHz at ff_hot |
 | brs_chop, brs_sw_mid, brs_sw_cs, brs_sw_hold | first-integrator chopper, low-threshold transmission gates, plate hold | switch | settling 10.1 ns over 0.4 to 1.4 V, hold 84 uA at 0.1 V | 13.0 ns at ss_cold |
 | brs_sarm, brs_dac | StrongARM with NOR latch, reference switches; brs_dff, flip-flop with loaded latch nodes for BIT and the chopper timing | sarm | 0.61 ns decision for 1 mV | 1.08 ns at ss_cold |
-| brs_clkgen | non-overlapping phases and delayed copies, handover window, state latches, selects, resets, rail plates, CHOP | clkgen, state lines 0.3 and 3 ns after CLK | 5.12 / 3.50 ns non-overlap, 5.85 ns break-before-make, plates move 10.1 ns after a reset opens, rail plates 0 ns in error over 3.86 us of phi1, 122 to 126 time points a cycle | 2.47 ns non-overlap, 3.70 ns break-before-make and a 6.51 ns reset guard at ff_hot |
+| brs_clkgen | non-overlapping phases and delayed copies, handover window, state latches, selects, resets, rail plates, CHOP | clkgen, state lines 0.3 and 3 ns after CLK | 5.12 / 3.51 ns non-overlap, 5.85 ns break-before-make, plates move 10.4 ns after a reset opens, rail plates 0 ns in error over 3.86 us of phi1, 4 CHOP edges | 2.46 ns non-overlap, 3.65 ns break-before-make and a 6.51 ns reset guard at ff_hot |
 | brs_railok | rail detector with hysteresis, RAIL_OK on VDD | railok | trips 2.20 to 2.23 V rising, 1.94 to 1.96 V falling, 8 samples | 1.74 to 2.45 V |
 | brs_lshift, brs_lshift_on, brs_railsw | rail-referenced level shifters and gate drivers, rail switch | railsw | plate settles in 54 to 62 ns, switches come up in their power-up state | 66 ns |
 | brs_seq (SystemVerilog, d_cosim) | cycle state and FRAME, windows, GAIN from accumulated running counts, READ, RAIL_OK handling | seq_smoke | READ 24 and GAIN 4288 for 3/8 and 5/8 bit patterns, CHOP and FRAME periods 8 us, two reset-only cycles after RUN, both flags cleared when RAIL_OK falls in a reading window | logic, tt only |
@@ -105,7 +122,7 @@ sits inside the cell. The OTA's loop is broken at its inputs by voltage and curr
 
 ## Benches
 
-| Bench | Time at tt |
+| Bench | Time a run at tt |
 |---|---|
 | sink (16 samples, two rails) | 3 s |
 | sink_step (both rails) | 2.7 s |
@@ -114,24 +131,26 @@ sits inside the cell. The OTA's loop is broken at its inputs by voltage and curr
 | pm_ota | 1.0 s |
 | switch | 50 s |
 | sarm | 8.4 s |
-| clkgen | 133 s |
+| clkgen (two state delays) | 46 s each, 3 s/us over its 10.5 us run at 20 ns steps plus a run at 0.5 ns steps |
 | railok (8 samples, one at a time) | 6.3 s |
 | railsw (both rails) | 20 s |
 | seq_smoke | 39 s |
 
-| Long bench | Time at tt |
-|---|---|
-| idle (56 us, whole IP, in CI) | 33 minutes in CI alone at 50 us with an operating point, 45 with two whole-IP runs beside it; not run at 56 us |
-| sampler (31 us, front end and clocks, make sampler) | 7 minutes |
-| mod_offset (130 us, modulator and clocks, one sample) | 40 minutes with the machine loaded |
-| offset (134 us a sample, front end and clocks, make offset) | 39 to 41 minutes a sample, 4 samples in parallel with 3 other runs, with gear integration (23 minutes alone with trapezoidal integration) |
-| startup (140 us, whole IP, make startup) | 136 minutes a run with the stress helper, both orders in parallel with 3 to 9 other runs |
-| chain (169 us, whole IP, make chain) | 167 minutes at 178 us with 5 to 11 other runs on 8 cores; not run at 169 us |
-| chain_high (169 us, whole IP, make chain-high) | 159 minutes at 162 us with 5 to 11 other runs on 8 cores; not run at 169 us |
+The whole-IP benches, timed from the run folders of the development runs named under Results, with
+seven to nine ngspice runs on the 8 cores. The rate is the run's wall time over its simulated time,
+ramps and hold included.
 
-The whole of .ci/run, with the tcltest suites (67 tests) and `signoff run`, took 38 min 43 s on 8
-cores on a clean clone of the commit before this README's last edit, with a whole-IP chain run and
-four offset runs beside it for part of the time; most of it is the idle bench.
+| Whole-IP bench | Simulated | tt | ss_cold | ff_hot | In CI |
+|---|---|---|---|---|---|
+| chain | 170 us | 1293 s (7.6 s/us) | 1191 s (7.0 s/us) | 1228 s (7.2 s/us) | yes |
+| cal_step | 87 us | 589 s (6.8 s/us) | 658 s (7.6 s/us) | 674 s (7.7 s/us) | yes |
+| idle | 57 us | 365 s (6.4 s/us) | | | yes, tt |
+| startup, each order | 113 us and the stress pass | 1350 to 1373 s before the run-detect change, 1226 s with the rail first after it | not run | not run | no, make startup |
+| chain_high | 170 us | not run | not run | not run | no, make chain-high |
+| offset, each sample | 167.5 us | not run | not run | not run | no, make offset |
+| mod_offset, each sample | 71.5 us | not run | not run | not run | no, make mod-offset |
+
+{{CI_LINE}}
 
 ## Simulation cost
 
@@ -141,7 +160,9 @@ supply ramps through its source resistance (VDD 1 Ohm, VRAIL 50 mOhm, references
 benches ramp in 0.2 to 2 us and start their stimulus once the supplies are up, except bias_startup,
 whose row is timed from its 10 us ramp. The railok bench brings VDD up with the rail at 0 V and
 starts the rail ramp at 10 us. The sink, pm_buffer and pm_ota benches compute operating points,
-AC and noise as before, and KLU is never used with .noise.
+AC and noise as before, and KLU is never used with .noise. Both configurations set `xtrtol=7`
+through [spice] init, because ngspice otherwise lowers trtol to 1 for the whole circuit as soon as
+an XSPICE device (d_cosim) is present (doc/notes/simulation_cost.rst).
 
 The whole-IP decks run as long as the sequence they contain, counted in 500 ns cycles from the
 release of RST_N at 4 us, 1 us after both supplies reach their settings.
@@ -150,20 +171,23 @@ release of RST_N at 4 us, 1 us after both supplies reach their settings.
 |---|---|---|
 | RST_N and RAIL_OK synchronised | 4 | 4 |
 | hold | 32 | 32 |
-| first FRAME after RUN (3 with brs_clkgen at tt) | 4 | 4 |
+| first FRAME after RUN (3 from brs_seq) | 6 | 6 |
 | guard | 32 | 32 |
 | from MRST | 256 and 2 of BIT latency | 32, two chop periods of current |
-| end of run | 169 us | 56 us |
+| end of run | 170 us | 57 us |
 
 The chain decks run the product build of brs_seq (build/rtl/seq_path_w17.spice), so the sink stays
 off throughout. Each deck prints trst_us, trun_us, tguard_us (MRST falling as the guard starts),
 tmrst_us (the MRST pulse that opens the window) and twin_end_us. A window that ends after the run
-leaves its figures unprinted, so their rows fail. Truncated copies of the chain, chain_high and
-idle decks at tt, run to 30 us (the chain copy by the profile below, the others by `signoff sim
-CONFIG BENCH --corner tt --at tstop=30u`), each gave RST_N at 4.00 us, RUN at 22.00 us and the
-guard's MRST edge at 23.50 us. From there the sequence places the window from 39.5 us to 168.5 us
-in the chain decks and to 55.5 us in the idle deck, which no run has reached yet. Each copy reported its window as cut and its rows as not
-measured.
+leaves its figures unprinted, so their rows fail. In the chain runs at every corner MRST opened the
+window at 39.50 us and the window ended at 168.5 us, 1.5 us before the end of the run.
+
+cal_step runs a build of brs_seq with windows of 32 cycles (build/rtl/seq_path_w5.spice): the hold,
+the guard, the sink-off window, the guard with the sink on, and the sink-on window, which ends at
+85.5 us in an 87 us run. It takes the sequence from MRST and SINK_EN after RUN. A build with windows
+of 16 cycles does not compile yet: the saturation of the gain word in brs_seq selects a bit range
+that is empty for such short windows. startup runs 90 us past the later rail's 90 % point, 113 us.
+The decks put 10 uF with 5 mOhm of ESR on the load end of the trace, as the load on this rail has.
 
 `make profile` runs a bench through signoff, copies the deck that signoff leaves in its run folder,
 stops the copy at FROM and ends it at TO, with ngspice's `rusage all` at both, and prints the cost
@@ -176,20 +200,21 @@ of the stretch between them (tcl/profile.tcl). A whole-IP deck is written by a s
 | accepted_per_cycle, rejected_per_cycle | time points per 500 ns clock cycle |
 | newton_per_us | Newton iterations per simulated microsecond |
 
-| Deck at tt | Stretch | s/us | Accepted | Rejected | Newton/us | Run |
+| Deck | Stretch | s/us | Accepted | Rejected | Newton/us | Run |
 |---|---|---|---|---|---|---|
-| chain, brs_clkgen of this commit | 24 to 30 us, after RUN | 53.3 | 607 | 245 | 7152 | `tclsh tcl/profile.tcl run -config benches/long.toml -bench chain -corner tt -from 24u -to 30u -out build/profile/chain -at tstop=1u`, with four to five other ngspice runs on the 8 cores |
+{{PROFILE_ROWS}}
+| chain at tt, brs_clkgen of the commit before the cycle state moved, trtol lowered by d_cosim | 24 to 30 us | 53.3 | 607 | 245 | 7152 | `tclsh tcl/profile.tcl run -config benches/long.toml -bench chain -corner tt -from 24u -to 30u -out build/profile/chain -at tstop=1u`, with four to five other ngspice runs on the 8 cores |
+| chain at tt, new brs_clkgen with its two L = 10 um devices, trtol lowered by d_cosim | 26 to 34 us | 18.6 | 482 | 191 | 5647 | `make profile BENCH=chain FROM=26u TO=34u CONFIG=benches/long.toml AT=tstop=1u`, three to four other runs |
 | railsw, 3.0 V rail | 4 to 12 us | 0.85 | 1385 | 175 | 8904 | `make profile BENCH=railsw FROM=4u TO=12u AT=vrail=3.0` |
 
-The chain run spent 649 s of one core on the first 24 us (27 s/us through the ramp and the hold).
 The railsw deck limits its step to 0.5 ns, hence its 1000 time points a cycle at least.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every xschem leaf into build/xschem, compiles the sequencer for Icarus and runs the chain bench at tt, printing its figures |
-| `make offset`, `make startup`, `make chain-high`, `make mod-offset` | runs too long for CI, at every corner, judged against the rows of benches/long.toml and the specification |
+| `make`, `make chain` | netlists every xschem leaf into build/xschem, compiles the sequencer for Icarus and runs the chain bench at tt, printing its figures |
+| `make offset`, `make startup`, `make chain-high`, `make mod-offset` | runs that do not fit in CI, at every corner, judged against the rows of benches/long.toml and the specification |
 | `make sampler` | the sampler, buffer and clock generator at tt, printing the front-end gain |
 | `make profile BENCH=name FROM=t1 TO=t2 [CORNER=tt] [CONFIG=...] [AT=name=value]` | runs the bench through signoff, then a copy of its deck that stops at FROM and ends at TO, and prints the cost of that stretch (see Simulation cost) |
 | `make test` | runs the tcltest suites of the Tcl helpers in tcl/ |
