@@ -3,7 +3,8 @@ Design review
 
 Findings on the architecture, each with the run that covers it. The last column says whether that
 run exists in the project now. R2 and R4 were replaced by R15 and R14, and R19 changed the unit
-counts of R14. Figures in the last column come from `signoff run` on the schematics.
+counts of R14. Figures in the last column come from `signoff run` or from development runs of
+the same benches, on the schematics.
 
 ==== ======== ================================================================ ====================================================== ===================================================
 Id   Severity Failing case                                                     Fix                                                    Run, and whether it exists
@@ -30,8 +31,8 @@ R19  high     1.0 V on Rs with bodies at VSS leaves the sink short at ss_cold  0
 R20  high     cascode substrate current, 1.4 to 1.7 % at 5.5 V, bypasses Rs    bodies on sources return it through Rs                 sink at 5.5 V printing isub_ua; built, met
 R21  high     a plain count difference errs by 2 counts in GAIN                accumulated running count, 8 fraction bits             sequencer bench with a known bitstream; not built
 R22  medium   three chopped residues and the modulator input add to 17 uV      5.8 uV a residue, 5 uV at the modulator input          mod_offset with 8 samples; not built
-R23  high     chain deck at 31 s of one core per simulated us, about 600       cycle state in brs_seq, brs_clkgen timing only in 156  rusage of the chain deck at tt in the README; other
-              time points a cycle; no whole-IP row fits in CI                  transistors of its own; xtrtol keeps trtol at 7        corners not profiled; CI time on a clean clone
+R23  high     chain deck at 31 s of one core per simulated us, about 600       cycle state in brs_seq, brs_clkgen timing only in 156  chain profiled at every corner: 10.2 to 10.8 s/us,
+              time points a cycle; no whole-IP row fits in CI                  transistors of its own; xtrtol keeps trtol at 7        155 to 160 points a cycle; CI time in the README
 R24  high     every whole-IP operating point fails and falls back to a slow    every transient deck powers up from 0 V with uic and   the decks themselves; built
               transient one that leaves latches metastable                     KLU, supplies ramping through their source resistance
 R25  high     kit cells in brs_clkgen: a nand2 stack node at 3.04 V, kit       brs_clkgen from gates of its own with junction areas,  clkgen at every corner, met; startup at every corner

@@ -46,3 +46,12 @@ the analog as if every edge had to be resolved to the digital event's precision.
 161 accepted and 55 rejected time points a cycle, against 17.3 s, 480 and 190 without it. The
 sequencer's inputs are sampled 2 ns after the clock through the bridges, so no event depends on the
 analog step size. Both configurations set `xtrtol=7` through [spice] init.
+
+Result
+------
+
+With all three changes, the chain deck in the steady state after MRST (40 to 50 us, `make profile`
+at each corner with a CI run beside it) takes 10.2 s of one core per simulated microsecond at tt,
+10.6 s at ss_cold and 10.8 s at ff_hot, with 155 to 160 accepted and 47 to 55 rejected time points a
+cycle. The time-point budget of 250 a cycle is met; the rate is just above the 10 s budget on a
+loaded machine.

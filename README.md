@@ -202,11 +202,15 @@ of the stretch between them (tcl/profile.tcl). A whole-IP deck is written by a s
 
 | Deck | Stretch | s/us | Accepted | Rejected | Newton/us | Run |
 |---|---|---|---|---|---|---|
-{{PROFILE_ROWS}}
+| chain at tt, this commit | 40 to 50 us, after MRST | 10.17 | 160.3 | 55.4 | 2145 | `make profile BENCH=chain CORNER=tt FROM=40u TO=50u AT=tstop=1u`, with a clean-clone CI run (8 or more ngspice runs) beside it |
+| chain at ss_cold, this commit | 40 to 50 us | 10.64 | 155.4 | 47.2 | 1988 | the same with CORNER=ss_cold |
+| chain at ff_hot, this commit | 40 to 50 us | 10.77 | 154.5 | 53.6 | 2027 | the same with CORNER=ff_hot |
 | chain at tt, brs_clkgen of the commit before the cycle state moved, trtol lowered by d_cosim | 24 to 30 us | 53.3 | 607 | 245 | 7152 | `tclsh tcl/profile.tcl run -config benches/long.toml -bench chain -corner tt -from 24u -to 30u -out build/profile/chain -at tstop=1u`, with four to five other ngspice runs on the 8 cores |
 | chain at tt, new brs_clkgen with its two L = 10 um devices, trtol lowered by d_cosim | 26 to 34 us | 18.6 | 482 | 191 | 5647 | `make profile BENCH=chain FROM=26u TO=34u CONFIG=benches/long.toml AT=tstop=1u`, three to four other runs |
 | railsw, 3.0 V rail | 4 to 12 us | 0.85 | 1385 | 175 | 8904 | `make profile BENCH=railsw FROM=4u TO=12u AT=vrail=3.0` |
 
+The whole IP now takes about 155 to 160 accepted time points a clock cycle against the 250 of its
+budget, and 10.2 to 10.8 s of one core per simulated microsecond on a loaded machine against 10 s.
 The railsw deck limits its step to 0.5 ns, hence its 1000 time points a cycle at least.
 
 ## Use
