@@ -81,9 +81,10 @@ is timing only, 156 transistors of its own with junction areas and no kit cells,
 state into latches inside its handover window (doc/notes/clock_generator.rst).
 
 CI judges the chain, cal_step and idle benches with the whole IP at the corners their rows name.
-The startup, offset, mod_offset and chain_high benches stay make targets in benches/long.toml,
-because their 57 whole-IP and front-end runs do not fit in CI's time beside them, and their rows
-are open in signoff/pending. Only startup has run with the new clock generator.
+The startup, offset, mod_offset and chain_high benches stay make targets in benches/long.toml, and
+their rows are open in signoff/pending. They have not yet run at every corner with the new clock
+generator (only startup has run, at tt), and their 57 runs would take CI well past its 30-minute
+aim.
 
 ## Leaf cells
 
@@ -150,7 +151,10 @@ ramps and hold included.
 | offset, each sample | 167.5 us | not run | not run | not run | no, make offset |
 | mod_offset, each sample | 71.5 us | not run | not run | not run | no, make mod-offset |
 
-{{CI_LINE}}
+The whole of .ci/run on a clean clone with an empty HOME, with the tcltest suites (82 tests),
+`signoff run` and its two planted faults, took 1409 s (23.5 minutes) on 8 cores, with three
+profile runs of the chain deck beside it for its first 15 minutes. The three chain runs set that
+time. It ended with SIGNOFF OPEN, every failure listed in signoff/pending.
 
 ## Simulation cost
 
