@@ -40,7 +40,8 @@ its drift, the buffer gain and the ADC reference cancel in the ratio.
 
 Whole-IP figures, schematic transistors, from the runs named in the last column. The decks power
 up from 0 V with `uic` and KLU and run as long as their sequence (see Simulation cost). The
-development runs used the configuration of this commit; CI runs the same benches.
+development runs used the configuration of this commit, and the clean-clone CI run gave the same
+chain, cal_step and idle figures.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -61,14 +62,15 @@ The cal_step row misses by a wide margin and in both directions. The sense step 
 gain. The 16 buffer-output samples of one chop period spread over 65 mV, and the mean of one chop
 period moves by about 1 mV at the buffer output from one period to another, which is as large as
 the 1.8 mV step the row must resolve to 2 %. The bench averages one chop period in each window,
-since a longer short-window build of brs_seq stretches the run by 32 us a period. Load decoupling
-at the trace end moved the figures (43.5 %, -0.69 % and 15.3 % before it) without bringing them
-closer. The cause is not found yet, and the row is open in signoff/pending.
+since a longer short-window build of brs_seq stretches the run by 32 us a period. Runs before the load
+decoupling at the trace end and before the run-detect change of brs_clkgen gave 43.5 %, -0.69 % and
+15.3 %, so the figure moves with small changes and is not converging. The cause is not found yet, and the row is open in signoff/pending.
 
 The front gain came out at 9.18 in the sampler deck with the new clock generator (8.93 before), so
 Cs1 was reduced from 21.221 um to 21 um square, giving Cs1 / Cdac1 = 1.515. The chain runs above
-have that Cs1. With the previous Cs1, and the bench's sense voltage at 19.46 mV because its load
-followed the rail after its source resistance, the same chain read 164, 163 and 164 ones.
+have that Cs1. An earlier set of chain runs, with the previous Cs1, the two-device run-detect node,
+no load decoupling and the bench's load following the rail after its source resistance (19.46,
+18.95 and 19.63 mV at tt, ss_cold and ff_hot), read 164, 163 and 164 ones.
 
 ## Status
 
