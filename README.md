@@ -154,9 +154,9 @@ ramps and hold included.
 | mod_offset, each sample | 71.5 us | not run | not run | not run | no, make mod-offset |
 
 The whole of .ci/run on a clean clone with an empty HOME, with the tcltest suites (82 tests),
-`signoff run` and its two planted faults, took 1409 s (23.5 minutes) on 8 cores, with three
-profile runs of the chain deck beside it for its first 15 minutes. The three chain runs set that
-time. It ended with SIGNOFF OPEN, every failure listed in signoff/pending.
+`signoff run` and its two planted faults, took 1147 s (19.1 minutes) on 8 cores with nothing else
+running, and 1409 s with three profile runs of the chain deck beside it. The three chain runs set
+that time. Both runs ended with SIGNOFF OPEN, every failure listed in signoff/pending.
 
 ## Simulation cost
 
