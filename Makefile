@@ -12,7 +12,7 @@ all: netlists rtl chain
 chain: netlists rtl
 	signoff sim signoff/bafrailsense.toml chain --corner tt
 
-# whole-IP runs too long for CI, at every corner
+# whole-IP and front-end runs outside CI, at every corner
 offset: netlists rtl
 	signoff sim benches/long.toml offset --samples 8
 

@@ -4,7 +4,7 @@ whole IP at 20 mV through one short calibration, sink off and then on
 .param tramp = 2u
 .csparam tchop = {16 * tcyc}
 
-* windows of 32 cycles, because the sequencer's gain saturation does not elaborate with 16
+* windows of 32 cycles; the step is read over the last chop period of each
 .include $ROOT/build/rtl/seq_path_w5.spice
 .include $ROOT/spice/brs_seq_cosim.spice
 .include $ROOT/spice/brs_core.sp

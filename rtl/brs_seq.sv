@@ -92,7 +92,7 @@ module brs_seq #(
     else scaled = diff <<< (9 - WIN_LOG2);
   end
 
-  wire [17:0] gain_new = scaled < 0 ? '0 : |scaled[SUM_W+9:18] ? '1 : scaled[17:0];
+  wire [17:0] gain_new = scaled < 0 ? '0 : (scaled >>> 18) != 0 ? '1 : scaled[17:0];
 
   // successor of the current period
   activity_t         succ_act, start_act;

@@ -191,8 +191,9 @@ window at 39.50 us and the window ended at 168.5 us, 1.5 us before the end of th
 cal_step runs a build of brs_seq with windows of 32 cycles (build/rtl/seq_path_w5.spice): the hold,
 the guard, the sink-off window, the guard with the sink on, and the sink-on window, which ends at
 85.5 us in an 87 us run. It takes the sequence from MRST and SINK_EN after RUN. A build with windows
-of 16 cycles does not compile yet: the saturation of the gain word in brs_seq selects a bit range
-that is empty for such short windows. startup runs 90 us past the later rail's 90 % point, 113 us.
+of 16 cycles first did not compile, because the saturation of the gain word in brs_seq selected a
+bit range that is empty for such short windows; it now compares the shifted word with zero, and
+cal_step keeps its 32-cycle windows. startup runs 90 us past the later rail's 90 % point, 113 us.
 The decks put 10 uF with 5 mOhm of ESR on the load end of the trace, as the load on this rail has.
 
 `make profile` runs a bench through signoff, copies the deck that signoff leaves in its run folder,
