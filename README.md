@@ -155,8 +155,10 @@ ramps and hold included.
 
 The whole of .ci/run on a clean clone with an empty HOME, with the tcltest suites (82 tests),
 `signoff run` and its two planted faults, took 1147 s (19.1 minutes) on 8 cores with nothing else
-running, and 1409 s with three profile runs of the chain deck beside it. The three chain runs set
-that time. Both runs ended with SIGNOFF OPEN, every failure listed in signoff/pending.
+running (commit 9419ffa, shared documents beside the clone). The last clean-clone run, of the commit
+that changed the gain saturation of brs_seq, with nothing beside the clone, took 1510 s (25.2
+minutes) with four profile runs on the machine and gave the same figures. The three chain runs set
+the time. Every run ended with SIGNOFF OPEN, every failure listed in signoff/pending.
 
 ## Simulation cost
 
@@ -212,13 +214,17 @@ of the stretch between them (tcl/profile.tcl). A whole-IP deck is written by a s
 | chain at tt, this commit | 40 to 50 us, after MRST | 10.17 | 160.3 | 55.4 | 2145 | `make profile BENCH=chain CORNER=tt FROM=40u TO=50u AT=tstop=1u`, with a clean-clone CI run (8 or more ngspice runs) beside it |
 | chain at ss_cold, this commit | 40 to 50 us | 10.64 | 155.4 | 47.2 | 1988 | the same with CORNER=ss_cold |
 | chain at ff_hot, this commit | 40 to 50 us | 10.77 | 154.5 | 53.6 | 2027 | the same with CORNER=ff_hot |
+| idle at tt, this commit | 40 to 50 us, after MRST | 9.46 | 160.7 | 56.0 | 2172 | `make profile BENCH=idle FROM=40u TO=50u AT=tstop=1u`, with a clean-clone CI run beside it |
 | chain at tt, brs_clkgen of the commit before the cycle state moved, trtol lowered by d_cosim | 24 to 30 us | 53.3 | 607 | 245 | 7152 | `tclsh tcl/profile.tcl run -config benches/long.toml -bench chain -corner tt -from 24u -to 30u -out build/profile/chain -at tstop=1u`, with four to five other ngspice runs on the 8 cores |
 | chain at tt, new brs_clkgen with its two L = 10 um devices, trtol lowered by d_cosim | 26 to 34 us | 18.6 | 482 | 191 | 5647 | `make profile BENCH=chain FROM=26u TO=34u CONFIG=benches/long.toml AT=tstop=1u`, three to four other runs |
 | railsw, 3.0 V rail | 4 to 12 us | 0.85 | 1385 | 175 | 8904 | `make profile BENCH=railsw FROM=4u TO=12u AT=vrail=3.0` |
 
 The whole IP now takes about 155 to 160 accepted time points a clock cycle against the 250 of its
 budget, and 10.2 to 10.8 s of one core per simulated microsecond on a loaded machine against 10 s.
-The railsw deck limits its step to 0.5 ns, hence its 1000 time points a cycle at least.
+The railsw deck limits its step to 0.5 ns, hence its 1000 time points a cycle at least. cal_step has no rusage profile: its deck fixes its stop time at 87 us rather than
+through a tstop parameter, so `make profile` cannot write its deck from a short run; its whole run
+took 589 to 674 s (see the table above). The leaf benches are given in seconds a run, and only the
+clkgen deck has a rusage rate.
 
 ## Use
 
