@@ -55,7 +55,8 @@ cframe frame 0 20f
 
 .options klu
 .save v(vdd) v(xdut.run) v(xdut.mrst) v(xdut.sink_en) v(xdut.p1) v(xdut.bop) v(xdut.bon) v(sns_p) v(sns_n) v(bench_temp)
-.tran 0.5n 87u 0 20n uic
+.param tstop = 87u
+.tran 0.5n {tstop} 0 20n uic
 
 .control
 set num_threads=1

@@ -81,7 +81,8 @@ cbit bit 0 20f
 .option method=gear
 * power-up, the 32-cycle hold, the wait for the first FRAME and the two-period guard end near
 * 38.5 us, and the four chop periods of the window 32 us later
-.tran 0.5n 71.5u 0 20n uic
+.param tstop = 71.5u
+.tran 0.5n {tstop} 0 20n uic
 
 .control
 set num_threads=1

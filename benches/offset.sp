@@ -98,7 +98,8 @@ cload_rail_ok rail_ok 0 20f
 .option method=gear
 * power-up, the 32-cycle hold, the wait for the first FRAME and the two-period guard end near
 * 38.5 us, and the 16 chop periods of the window end 128 us later
-.tran 0.5n 167.5u 0 20n uic
+.param tstop = 167.5u
+.tran 0.5n {tstop} 0 20n uic
 
 .control
 set num_threads=1

@@ -52,7 +52,8 @@ cframe frame 0 20f
 * every node is kept for the stress pass
 * the later rail reaches 90 % at about 22 us, and the run goes on 90 us past it
 .options klu
-.tran 0.5n 113u 0 20n uic
+.param tstop = 113u
+.tran 0.5n {tstop} 0 20n uic
 
 .control
 set num_threads=1
