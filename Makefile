@@ -12,18 +12,19 @@ all: netlists rtl chain
 chain: netlists rtl
 	signoff sim signoff/bafrailsense.toml chain --corner tt
 
-# whole-IP and front-end runs outside CI, at every corner
+# single benches at every corner their rows name
 offset: netlists rtl
-	signoff sim benches/long.toml offset --samples 8
+	signoff sim signoff/bafrailsense.toml offset
 
 startup: netlists rtl
-	signoff sim benches/long.toml startup --at rail_first=0,1
-
-chain-high: netlists rtl
-	signoff sim benches/long.toml chain_high
+	signoff sim signoff/bafrailsense.toml startup
 
 mod-offset: netlists rtl
-	signoff sim benches/long.toml mod_offset --samples 8
+	signoff sim signoff/bafrailsense.toml mod_offset
+
+# chain at 60 mV, outside CI
+chain-high: netlists rtl
+	signoff sim benches/long.toml chain_high
 
 # the sampler, buffer and clocks alone, for the front-end gain
 sampler: netlists rtl

@@ -1,5 +1,7 @@
-brs_modulator input offset over four chop periods, referred to the sense input
+brs_modulator input offset over whole chop periods, referred to the sense input
 .param tcyc=500n vrefp=1.4 vrefn=0.4
+.param n_periods = 2
+.csparam n_periods = {n_periods}
 
 .include $ROOT/build/rtl/seq_path_w8.spice
 .include $ROOT/spice/brs_seq_cosim.spice
@@ -80,8 +82,8 @@ cbit bit 0 20f
 * crosses in one step, and the charge left on floating nodes then changes from cycle to cycle
 .option method=gear
 * power-up, the 32-cycle hold, the wait for the first FRAME and the two-period guard end near
-* 38.5 us, and the four chop periods of the window 32 us later
-.param tstop = 71.5u
+* 38.5 us, and the window's chop periods 8 us each after that
+.param tstop = {39.5u + n_periods * 8u}
 .tran 0.5n {tstop} 0 20n uic
 
 .control
@@ -89,9 +91,9 @@ set num_threads=1
 run
 let vhalf = 0.5 * v(vdd_src)[length(v(vdd_src)) - 1]
 let tcyc = 500n
-let ncyc = 64
+let ncyc = 16 * n_periods
 
-* counted edges from the reset of the first counting window after the guard, four whole chop
+* counted edges from the reset of the first counting window after the guard, whole chop
 * periods; the first MRST fall ends the wait for the first FRAME, the second starts that window
 meas tran tmrst when v(mrst)=vhalf fall=2
 meas tran tfirst when v(clk)=vhalf rise=1 td=tmrst
@@ -149,15 +151,20 @@ let vos_count_uv = abs((2 * mean - 1) * vref / cs_cd1_nom / front_gain_nom) * 1e
 let vos_uv = ((2 * mean - 1) * vref / cs_cd1_nom + dy1 / (ncyc * cs_ci1_nom)) / front_gain_nom * 1e6
 let vos_half_uv = ((2 * mean_half - 1) * vref / cs_cd1_nom + dy1_half / (ncyc / 2 * cs_ci1_nom)) / front_gain_nom * 1e6
 let vos_abs_uv = abs(vos_uv)
-* the figure has settled when the first two chop periods alone give it within 0.5 uV
+* the figure has settled when the first half of the window alone gives it within 0.5 uV
 let vos_settle_uv = abs(vos_uv - vos_half_uv)
 
 echo "ones = $&ones"
 echo "mean = $&mean"
+* a figure that still moves by more than 0.5 uV between the two halves is not printed
 if tend gt time[length(time) - 1]
   echo "window cut: it ends after the run, so no offset is printed"
 else
-  echo "vos_abs_uv = $&vos_abs_uv"
+  if vos_settle_uv gt 0.5
+    echo "not settled: the first half of the window alone differs by $&vos_settle_uv uV"
+  else
+    echo "vos_abs_uv = $&vos_abs_uv"
+  end
 end
 echo "vos_count_uv = $&vos_count_uv"
 echo "vos_settle_uv = $&vos_settle_uv"

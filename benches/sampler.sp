@@ -93,7 +93,7 @@ cload_frame frame 0 20f
 cload_rail_ok rail_ok 0 20f
 
 .options klu
-.save v(vdd_src) v(mrst) v(chop) v(outp) v(outn) v(inp) v(inn) v(rail) v(load) v(vcm_in) v(p1)
+.save v(vdd_src) v(run) v(mrst) v(chop) v(outp) v(outn) v(inp) v(inn) v(rail) v(load) v(vcm_in) v(p1)
 .tran 0.5n 52u 0 20n uic
 
 .control
@@ -104,8 +104,9 @@ let vmid = 0.5 * v(vdd_src)[length(v(vdd_src)) - 1]
 * one chop period from the first rising CHOP edge after the reset of the first counting window,
 * which follows the two-period guard, so VCM_IN has recovered from charging the plates; the
 * first MRST fall ends the wait for the first FRAME, the second starts that window
-meas tran tmrst when v(mrst)=vmid fall=2
-meas tran tstart when v(chop)=vmid rise=1 td=tmrst
+meas tran t_run when v(run)=vmid rise=1
+meas tran tmrst when v(mrst)=vmid fall=2 td=$&t_run
+meas tran tstart when v(chop)=vmid rise=1 td=$&tmrst
 let tnext = tstart + 1u
 meas tran tstop when v(chop)=vmid rise=1 td=$&tnext
 let vout = v(outp) - v(outn)

@@ -42,3 +42,31 @@ depended on where that step fell. The same seed 4 with `method=gear` gave -220 a
 pairs in both chop phases over 22 us. The offset deck now uses gear integration.
 
 The figures of the 8 samples after these changes are in the README, with the run that made them.
+
+Integration with the present clock generator
+--------------------------------------------
+
+The offset deck costs 8.3 s of one core per simulated microsecond at tt, twice the budget, so the
+integration was checked again. Copies of the deck at tt with mismatch sample 4, cut to 60 us and
+saving the buffer output and P1, were read at every P1 fall after the guard. The spread is the
+largest change of the sample of one pair in one chop phase over 20 us, and the mean is that of the
+buffer output over two chop periods from 39.5 us. They were run by hand with ngspice, one core
+each, with four to seven other runs on the machine.
+
+=====================  ==========  ==========  =========
+Integration            CPU, 60 us  Spread      Mean
+=====================  ==========  ==========  =========
+gear, trtol 7          281 s       125 uV      313 uV
+gear, trtol 3.5        316 s       49 uV       322 uV
+gear, trtol 14         175 s       4.9 mV      326 uV
+gear, trtol 20         141 s       2.4 mV      347 uV
+trapezoidal            142 s       956 uV      420 uV
+trapezoidal, xmu 0.4   148 s       1.1 mV      165 uV
+=====================  ==========  ==========  =========
+
+The gear runs at trtol 7 and 3.5 differ by 133 uV at most on a sample and by 9 uV on the mean at
+the buffer output, which is 1 uV at the input against the offset row's 25 uV. Every faster setting
+leaves the samples jumping by a millivolt, so the deck keeps gear at trtol 7. Its time points go
+to the edges: about 75 a cycle within 20 ns of the rising CLK edge and 150 in the 40 ns of the
+handover, where the phases, the level shifters of the rail switches, the 5 V plates and the
+buffer's inputs move one after the other.

@@ -32,11 +32,27 @@ Calibration step
 cal_step first read the step from the time average of the buffer output, handover spikes
 included, and gave 50.8 % at tt. Reading the 16 samples that phi1 leaves on Cs1 gave 43.5 %. With
 the load decoupling and the run-detect change of brs_clkgen the figures became -62.0 %, +49.5 % and
--2.75 % at tt, ss_cold and ff_hot. The sense step is right (201.8 uV at tt), and so is the front
-gain (9.14, 9.31, 9.08). The mean of one chop period at the buffer output moves by about 1 mV from
-one period to the next, as much as the step itself, so a single period in each window cannot show
-2 %. The cause of that movement is not found; the modulator's kickback on the buffer through Cs1,
-which depends on the bits of the period, is the first suspect. The row is open.
+-2.75 % at tt, ss_cold and ff_hot (first recorded attempt). The sense step was right (201.8 uV at
+tt), and so was the front gain (9.14, 9.31, 9.08), but the mean of one chop period at the buffer
+output moved by about 1 mV from one period to the next, as much as the step itself.
+
+The deck then ran the whole IP, so the modulator's first integrator loaded the buffer. Cs1 comes
+back from the integrator with a charge that depends on the bit, and the kick it gives the buffer at
+the start of phi1 is not settled by its end. The architecture's cal_step bench holds the front end,
+the sink, the bias, the clocks and the sequencer, so the deck now loads the buffer with Cs1 and its
+switches dumping on a fixed 0.9 V virtual ground, as the offset deck does, and uses gear
+integration for the same reason as that deck. The mean of each chop period then repeated within
+2 uV at the buffer output, but the step read +5.35 % at tt (second attempt).
+
+The settled samples of a window, eight cycles in each chop phase, gave a step of 2.125 mV at the
+buffer output for 201.8 uV at the input, where the front gain of 9.18 gives 1.853 mV. The same
+deck at 20.2 mV read -0.69 %, and the settled sample with the sink on at 20 mV and the one with the
+sink off at 20.2 mV differed by 0.115 mV for the same sense voltage, so the transfer moved with the
+operating point by more than 2 % of the step. That is the simulator's tolerance. At reltol = 3e-4
+the deck gave +0.25 % at tt, and at 1e-4 it gave +0.17 % at 20 mV and +0.17 % at 20.2 mV, with the
+front gain at 9.18 in both (`signoff sim signoff/bafrailsense.toml cal_step --corner tt`, with
+`--at vsense=20.2m` for the second, schematic). The deck now sets reltol = 3e-4 (third attempt),
+which costs 1.7 times the run time of the default.
 
 Sequencer builds with short windows
 -----------------------------------
