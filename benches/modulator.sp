@@ -2,6 +2,7 @@ brs_modulator bitstream mean and integrator swings at a dc input
 .param vin=0.167 tcyc=500n vrefp=1.4 vrefn=0.4
 
 .include $ROOT/build/rtl/seq_path_w8.spice
+.include $ROOT/benches/nominal.spice
 .include $ROOT/spice/brs_seq_cosim.spice
 
 * supply ramped from 0 V through its source resistance
@@ -75,7 +76,7 @@ xdut inp inn vrefp vrefn vcm p1 p1d p2 p2d chop chopb clk mrst ibn1 ibn2 bit vdd
 cbit bit 0 20f
 
 .options klu
-.save v(vdd_src) v(clk) v(bit) v(mrst) v(frame) v(inp) v(inn) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p)
+.save v(vdd_src) v(vcm) v(clk) v(bit) v(mrst) v(frame) v(inp) v(inn) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p)
 + v(xdut.y2n)
 * power-up, the 32-cycle hold, the wait for the first FRAME and the two-period guard end near
 * 38.5 us, and the 256 cycles of the window 128 us later
@@ -112,6 +113,26 @@ let int1_min_v = min(y1p_min, y1n_min)
 let int2_max_v = max(y2p_max, y2n_max)
 let int2_min_v = min(y2p_min, y2n_min)
 
+* differential and common mode of each integrator over the window
+let y1d = v(xdut.y1p) - v(xdut.y1n)
+let y1c = 0.5 * (v(xdut.y1p) + v(xdut.y1n))
+let y2d = v(xdut.y2p) - v(xdut.y2n)
+let y2c = 0.5 * (v(xdut.y2p) + v(xdut.y2n))
+meas tran y1d_max max y1d from=tmrst to=tlast
+meas tran y1d_min min y1d from=tmrst to=tlast
+meas tran y1d_avg avg y1d from=tmrst to=tlast
+meas tran y1c_max max y1c from=tmrst to=tlast
+meas tran y1c_min min y1c from=tmrst to=tlast
+meas tran y1c_avg avg y1c from=tmrst to=tlast
+meas tran y2d_max max y2d from=tmrst to=tlast
+meas tran y2d_min min y2d from=tmrst to=tlast
+meas tran y2d_avg avg y2d from=tmrst to=tlast
+meas tran y2c_max max y2c from=tmrst to=tlast
+meas tran y2c_min min y2c from=tmrst to=tlast
+meas tran y2c_avg avg y2c from=tmrst to=tlast
+meas tran vcm_avg avg v(vcm) from=tmrst to=tlast
+wrdata swing.txt v(clk) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+
 * ones at the clock edges, read from a uniform copy of BIT on the 0.5 ns grid
 set tplot = $curplot
 set first = "$&tfirst"
@@ -131,11 +152,12 @@ set count = "$&ones"
 setplot $tplot
 let ones = $count
 
-* error in percent of the 50 mV full scale, ideal transfer 1/2 + vsense / 144 mV
+* error in percent of the 50 mV full scale, ideal transfer 1/2 + vsense / 144 mV, the input
+* referred to the sense voltage by the nominal front gain
 let vin_pins = v(inp) - v(inn)
 meas tran vdiff avg vin_pins from=tmrst to=tlast
 let mean = ones / ncyc
-let err_pct_fs = 100 * ((2 * mean - 1) * 72m - vdiff / 8.36) / 50m
+let err_pct_fs = 100 * ((2 * mean - 1) * 72m - vdiff / front_gain_nom) / 50m
 
 echo "ones = $&ones"
 echo "mean = $&mean"
@@ -145,5 +167,18 @@ echo "int1_min_v = $&int1_min_v"
 echo "int2_max_v = $&int2_max_v"
 echo "int2_min_v = $&int2_min_v"
 echo "frame_to_reset_ns = $&frame_to_reset_ns"
+echo "y1_diff_max_v = $&y1d_max"
+echo "y1_diff_min_v = $&y1d_min"
+echo "y1_diff_avg_v = $&y1d_avg"
+echo "y1_cm_max_v = $&y1c_max"
+echo "y1_cm_min_v = $&y1c_min"
+echo "y1_cm_avg_v = $&y1c_avg"
+echo "y2_diff_max_v = $&y2d_max"
+echo "y2_diff_min_v = $&y2d_min"
+echo "y2_diff_avg_v = $&y2d_avg"
+echo "y2_cm_max_v = $&y2c_max"
+echo "y2_cm_min_v = $&y2c_min"
+echo "y2_cm_avg_v = $&y2c_avg"
+echo "vcm_avg_v = $&vcm_avg"
 .endc
 .end

@@ -91,7 +91,7 @@ cload_frame frame 0 20f
 cload_rail_ok rail_ok 0 20f
 
 .options klu
-.save v(vdd_src) v(mrst) v(chop) v(outp) v(outn)
+.save v(vdd_src) v(mrst) v(chop) v(outp) v(outn) v(p1)
 * Gear integration: with the trapezoidal rule the simulator crosses each reset edge in one step
 * of about 1 ns and rings, and the charge left on the floating top plates then changes by hundreds
 * of uV from cycle to cycle (doc/notes/offset_sampling.rst)
@@ -119,17 +119,33 @@ let inside = (time[1,n-1] gt tstart) * (time[1,n-1] le tstop)
 let rising = ((v(chop)[1,n-1] gt vmid) - (v(chop)[0,n-2] gt vmid)) gt 0.5
 let rising_inside = rising * inside
 let chop_periods = mean(rising_inside) * length(rising_inside)
-let vos_abs_uv = abs(vout_avg) / front_gain_nom * 1e6
+
+* the buffer output that phi1 leaves on Cs1, at each P1 fall inside the window, which is where the
+* nominal front gain is defined; the time average also holds the handover spikes after P1 opens,
+* which the modulator never samples, and is printed beside it
+let p1_high = v(p1) gt vmid
+let falling = (p1_high[0,n-2] - p1_high[1,n-1]) gt 0.5
+let sampled = falling * inside
+let samples = mean(sampled) * length(sampled)
+let vout_sampled = mean(sampled * vout[1,n-1]) * length(sampled) / samples
+let vos_abs_uv = abs(vout_sampled) / front_gain_nom * 1e6
+let vos_avg_uv = abs(vout_avg) / front_gain_nom * 1e6
 let window_start_us = tstart * 1e6
 let window_end_us = tstop * 1e6
 if tstop gt trun_end
   echo "window cut: it ends after the run, so no offset is printed"
 else
-  echo "vos_abs_uv = $&vos_abs_uv"
+  if samples lt 255
+    echo "only $&samples P1 falls in the window, so no offset is printed"
+  else
+    echo "vos_abs_uv = $&vos_abs_uv"
+  end
 end
 echo "window_start_us = $&window_start_us"
 echo "window_end_us = $&window_end_us"
 echo "chop_periods = $&chop_periods"
-wrdata offset.txt v(chop) v(outp) v(outn)
+echo "samples = $&samples"
+echo "vos_avg_uv = $&vos_avg_uv"
+wrdata offset.txt v(chop) v(outp) v(outn) v(p1)
 .endc
 .end

@@ -79,9 +79,12 @@ P9   high     run-detect node of brs_clkgen: the node between two L = 10 um    o
               PMOS swung to -20.7 V and 25 V, 18.2 V of startup stress                                                                met; startup not rerun since
 P10  high     d_cosim made ngspice lower trtol to 1 for the whole circuit,     xtrtol=7 in both configurations                        chain at every corner with it, met; profiles in the
               480 accepted time points a cycle                                                                                        README
-P11  high     cal_step misses at every corner (-62 %, +49.5 %, -2.75 %);       not found yet                                          cal_step in CI at every corner; open
-              the mean of one chop period moves by about 1 mV at the
-              buffer output from one period to another
-P12  high     3.73 V drain to source on a series PMOS of a NOR in brs_clkgen,  not resolved; the stack node needs a defined path or   startup at tt with the rail first; open
-              rail first at tt, as RUN starts the phases                       a gate order that never floats it
+P11  high     cal_step missed at every corner (-62 %, +49.5 %, -2.75 %): the   the deck holds the front end, sink, bias, clocks and   cal_step in CI at every corner; +0.25 % at tt in a
+              whole-IP deck let the modulator kick the buffer through Cs1 by a sequencer with Cs1 dumping on a fixed virtual ground,  development run (+0.17 % at reltol 1e-4)
+              bit-dependent charge, and at reltol 1e-3 the settled samples     gear at reltol 3e-4
+              moved by 0.1 mV with the operating point
+P12  high     3.73 V drain to source on a series PMOS of the run NOR in        not resolved; hand copies of the deck with trtol 1 or  startup in CI in both orders at every corner,
+              brs_clkgen, rail first at tt, as the state latches turn: the     gear hold that node at 0.6 V, so the startup deck      trapezoidal; open
+              trapezoidal rule at trtol 7 steps 0.83 ns over the edge and      needs gear integration and the stack nodes a defined
+              leaves the stack node at -1.92 V                                 path
 ==== ======== ================================================================ ====================================================== ===================================================

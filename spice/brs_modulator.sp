@@ -21,7 +21,9 @@ xsg1p t1p g1p P2 VDD VSS brs_sw_cs
 xsg1n t1n g1n P2 VDD VSS brs_sw_cs
 
 * first integrator, chopped ota
-* cint1 about 2 pF for a gain of 0.5 on cs1, which keeps y1 within 0.37 to 1.43 V at 60 mV
+* cint1 1.94 pF (cs1 / cint1 = 0.461) keeps y1 within 0.36 to 1.52 V at 60 mV in the modulator
+* deck; in the whole ip the output chopper's turn at each chop edge takes y1 to 1.56 V (note
+* "Integrator swing at 60 mV")
 xci1p g1p y1p sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
 xci1n g1n y1n sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
 xchi g1n g1p a1p a1n chi chib VDD VSS brs_chop
@@ -46,8 +48,8 @@ xbch chq VSS VSS VDD VDD ch sky130_fd_sc_hd__buf_4
 xbchb chqb VSS VSS VDD VDD chb sky130_fd_sc_hd__buf_4
 
 * second integrator
-* cs2 / cd2 equals cint1 / cd1, so y1 enters with the dac's weight and both loop gains are 0.5,
-* and cint2 near 1.8 pF keeps y2 within 0.45 to 1.35 V at 60 mV
+* cs2 / cd2 is half of cint1 / cd1, so (cd1 / cint1) x (cs2 / cd2) = 0.5, as in a loop with both
+* gains 0.5, and cint2 near 1.8 pF keeps y2 within 0.46 to 1.40 V at 60 mV in the modulator deck
 xsi2p y1p i2p P1D VDD VSS brs_sw_cs
 xsi2n y1n i2n P1D VDD VSS brs_sw_cs
 xsz2p i2p VCM P2D VDD VSS brs_sw_cs

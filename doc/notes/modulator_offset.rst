@@ -27,3 +27,26 @@ With brs_clkgen's own phases the mod_offset bench at tt, without mismatch, now c
 256 and the first integrator moves 5.2 mV over the window, 4.80 uV at the sense input against the
 row's 5 uV (`signoff sim benches/long.toml mod_offset --corner tt --samples 0`). The row asks for 8
 samples at every corner, which have not been run.
+
+Window length
+-------------
+
+The deck now counts over a whole number of chop periods set by n_periods, with the same sequence
+of hold, guard and MRST as the whole IP, and prints a figure only when the first half of the
+window gives it within 0.5 uV. With the present brs_clkgen at tt and mismatch samples 1 and 2
+(`signoff sim benches/long.toml mod_offset --corner tt --samples 2 --at n_periods=N`, run before the
+bench moved to the sign-off configuration):
+
+==========  ==========================  ==========================
+n_periods   Sample 1                    Sample 2
+==========  ==========================  ==========================
+2           0.63 uV, half moves 0.27    3.39 uV, half moves 2.63
+16          6.28 uV, half moves 3.06    1.48 uV, half moves 0.26
+==========  ==========================  ==========================
+
+Each count was exactly half, so every figure comes from the change of the first integrator, which
+moved 0.09 and -0.46 mV over two periods and -6.80 and 1.60 mV over sixteen. The figure does not
+settle within 0.5 uV at either length, and over sixteen periods sample 1 misses the row. CI runs
+two periods, where the settling test withholds the figure of sample 2, so the row fails there as
+it should. A settled figure would need a longer window at 24 runs, about 340 CPU-minutes at
+sixteen periods, or a first integrator that stops drifting.
