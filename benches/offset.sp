@@ -120,14 +120,20 @@ let rising = ((v(chop)[1,n-1] gt vmid) - (v(chop)[0,n-2] gt vmid)) gt 0.5
 let rising_inside = rising * inside
 let chop_periods = mean(rising_inside) * length(rising_inside)
 
-* the buffer output that phi1 leaves on Cs1, at each P1 fall inside the window, which is where the
-* nominal front gain is defined; the time average also holds the handover spikes after P1 opens,
-* which the modulator never samples, and is printed beside it
-let p1_high = v(p1) gt vmid
-let falling = (p1_high[0,n-2] - p1_high[1,n-1]) gt 0.5
-let sampled = falling * inside
-let samples = mean(sampled) * length(sampled)
-let vout_sampled = mean(sampled * vout[1,n-1]) * length(sampled) / samples
+* the settled buffer output 1 ns before each P1 fall inside the window, where the nominal front
+* gain is defined; P1 itself kicks the output through the sampling switches as it falls, and the
+* handover spikes after it never reach Cs1, so the time average is printed only beside it
+let vs_sum = 0
+let k = 1
+while k le 256
+  meas tran t_fall when v(p1)=vmid fall=$&k td=$&tstart
+  let t_before = t_fall - 1n
+  meas tran vs_k find vout at=$&t_before
+  let vs_sum = vs_sum + vs_k
+  let k = k + 1
+end
+let t_last_fall = t_fall
+let vout_sampled = vs_sum / 256
 let vos_abs_uv = abs(vout_sampled) / front_gain_nom * 1e6
 let vos_avg_uv = abs(vout_avg) / front_gain_nom * 1e6
 let window_start_us = tstart * 1e6
@@ -135,8 +141,8 @@ let window_end_us = tstop * 1e6
 if tstop gt trun_end
   echo "window cut: it ends after the run, so no offset is printed"
 else
-  if samples lt 255
-    echo "only $&samples P1 falls in the window, so no offset is printed"
+  if (t_last_fall gt tstop) + (t_last_fall lt tstop - 500n)
+    echo "the 256th P1 fall is not in the last cycle of the window, so no offset is printed"
   else
     echo "vos_abs_uv = $&vos_abs_uv"
   end
@@ -144,7 +150,6 @@ end
 echo "window_start_us = $&window_start_us"
 echo "window_end_us = $&window_end_us"
 echo "chop_periods = $&chop_periods"
-echo "samples = $&samples"
 echo "vos_avg_uv = $&vos_avg_uv"
 wrdata offset.txt v(chop) v(outp) v(outn) v(p1)
 .endc

@@ -48,5 +48,5 @@ Each count was exactly half, so every figure comes from the change of the first 
 moved 0.09 and -0.46 mV over two periods and -6.80 and 1.60 mV over sixteen. The figure does not
 settle within 0.5 uV at either length, and over sixteen periods sample 1 misses the row. CI runs
 two periods, where the settling test withholds the figure of sample 2, so the row fails there as
-it should. A settled figure would need a longer window at 24 runs, about 340 CPU-minutes at
+it should. A settled figure would need a longer window at 24 runs, about 470 CPU-minutes at
 sixteen periods, or a first integrator that stops drifting.

@@ -46,7 +46,7 @@ The figures of the 8 samples after these changes are in the README, with the run
 Integration with the present clock generator
 --------------------------------------------
 
-The offset deck costs 8.3 s of one core per simulated microsecond at tt, twice the budget, so the
+The offset deck costs 5.7 s of one core per simulated microsecond at tt against a budget of 4, so the
 integration was checked again. Copies of the deck at tt with mismatch sample 4, cut to 60 us and
 saving the buffer output and P1, were read at every P1 fall after the guard. The spread is the
 largest change of the sample of one pair in one chop phase over 20 us, and the mean is that of the
