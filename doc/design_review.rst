@@ -11,9 +11,10 @@ Id   Severity Failing case                                                     F
 ==== ======== ================================================================ ====================================================== ===================================================
 R1   high     4 A at 125 C plus the 20 mA step is 55.9 mV, past 50 mV          modulator converts +-72 mV, stable to 60 mV             chain_high at every corner; not built
 R2   high     unchopped first-integrator offset, about 0.15 mV at the input    replaced by R15 (no zero window)                       see R15
-R3   high     clock edges at 1.98 V exceed the stress limit for picoseconds    stress counted over 1 ns, raw peak printed             startup, both orders; deck built, outside CI
+R3   high     clock edges at 1.98 V exceed the stress limit for picoseconds    stress counted over 1 ns, raw peak printed             startup, both orders at every corner, in CI; the
+                                                                                                                                      row misses (P12)
 R4   high     one-stage 2000:1 sink loads IREF with nanofarads                 replaced by R14; IREF now carries 20 pF and two gates  bias_startup at every corner; built, met
-R5   high     rail ramp charge drives VCM_IN to the junction clamp             plates held at VSS while reset and 32 cycles after     startup, VDD first; deck built, outside CI
+R5   high     rail ramp charge drives VCM_IN to the junction clamp             plates held at VSS while reset and 32 cycles after     startup, VDD first at every corner, in CI
 R6   medium   a 2.7 V rail trip misses a 3.0 V rail at -40 C                   trips near 2.2 V and 1.9 V                             railok, 8 samples, every corner; built, met
 R7   high     1.8 V transmission gates do not conduct near 0.9 V at ss_cold    native or low-threshold switches                       switch bench at ss_cold; built, met
 R8   medium   error budget per temperature exceeded 2 %                        per-temperature budget, accumulated GAIN               model at -40 C with swept loads; not built
@@ -21,7 +22,9 @@ R9   medium   5 pF plates and 30 nV/rtHz give 0.18 % on GAIN                   1
 R10  medium   buffer raw offset square wave exceeds the stable range           raw offset below 0.33 mV at 1 sigma                    pm_buffer with 8 samples; built, met at 0.29 mV
 R11  high     whole-IP runs with a synthesised sequencer exceed CI time        d_cosim in transients, timed benches                   times in the README; whole-IP runs outside CI
 R12  medium   RAIL_OK dip in the sink-on window still gives a valid GAIN       RAIL_OK falling aborts a calibration                   sequencer bench; not built
-R13  high     a zero window at start-up held BIT at 0.50 for 65 ms at 20 mV    no zero window; t_valid on the shunt voltage           startup with brs_seq; deck built, outside CI
+R13  high     a zero window at start-up held BIT at 0.50 for 65 ms at 20 mV    no zero window; t_valid on the shunt voltage           startup with brs_seq at every corner, in CI; valid
+                                                                                                                                      in 13.5 to 16.0 us except at ss_cold with the rail
+                                                                                                                                      first (P15)
 R14  high     a sink 0.95 % off passes its row and reads 2.3 % off             resistor-ratio sink held by an amplifier, 0.3 % row    sink_ratio, 16 samples, every corner; built, met
 R15  high     first-integrator flicker noise differs between the two windows   first OTA chopped inside its integrator                mod_offset and pm_ota .noise; not built
 R16  high     no transistor run above 20 mV, compression at 56 mV unseen       chain_high at 60 mV, model takes two transfer points   chain_high; not built
@@ -30,23 +33,27 @@ R18  high     first-cut sink gave 15.07 mA at a 3.0 V rail                     r
 R19  high     1.0 V on Rs with bodies at VSS leaves the sink short at ss_cold  0.5 V on Rs, bodies on their own sources               sink at ss_cold and 3.0 V with gate voltages; met
 R20  high     cascode substrate current, 1.4 to 1.7 % at 5.5 V, bypasses Rs    bodies on sources return it through Rs                 sink at 5.5 V printing isub_ua; built, met
 R21  high     a plain count difference errs by 2 counts in GAIN                accumulated running count, 8 fraction bits             sequencer bench with a known bitstream; not built
-R22  medium   three chopped residues and the modulator input add to 17 uV      5.8 uV a residue, 5 uV at the modulator input          mod_offset with 8 samples; not built
+R22  medium   three chopped residues and the modulator input add to 17 uV      5.8 uV a residue, 5 uV at the modulator input          mod_offset with 8 samples at every corner, in CI;
+                                                                                                                                      misses at tt (P13)
 R23  high     chain deck at 31 s of one core per simulated us, about 600       cycle state in brs_seq, brs_clkgen timing only in 156  chain profiled at every corner: 10.2 to 10.8 s/us,
               time points a cycle; no whole-IP row fits in CI                  transistors of its own; xtrtol keeps trtol at 7        155 to 160 points a cycle; CI time in the README
 R24  high     every whole-IP operating point fails and falls back to a slow    every transient deck powers up from 0 V with uic and   the decks themselves; built
               transient one that leaves latches metastable                     KLU, supplies ramping through their source resistance
-R25  high     kit cells in brs_clkgen: a nand2 stack node at 3.04 V, kit       brs_clkgen from gates of its own with junction areas,  clkgen at every corner, met; startup at every corner
-              flip-flops flipping between clock edges                          no counter                                             in both orders; run at tt only, outside CI
+R25  high     kit cells in brs_clkgen: a nand2 stack node at 3.04 V, kit flip- brs_clkgen from gates of its own with junction areas,  clkgen at every corner, met; startup at every
+              flops flipping between clock edges                               no counter                                             corner in both orders, in CI; the stress row misses
+                                                                                                                                      (P12)
 R26  high     bench lengths ended before their windows                         lengths from each deck's sequence; times of MRST and   each deck prints them; a cut window leaves its
-                                                                               the window's end printed                               figures out, so the row fails; built
-R27  high     a 70 us startup run cannot show a valid bitstream 50 us after    startup runs 90 us past the later rail's 90 % point    startup in both orders; run at tt only, outside CI
+                                                                               the window's end printed                               figures out, so the row fails; built, in CI
+R27  high     a 70 us startup run cannot show a valid bitstream 50 us after    startup runs 90 us past the later rail's 90 % point    startup in both orders at every corner, in CI
               the later rail
-R28  high     with mod_offset and chain_high outside CI, 72 uV from the first  mod_offset and chain_high in CI where the CI time      mod_offset and chain_high in benches/long.toml, not
-              integrator's switches and DAC passes every CI row                allows, the model's 60 mV transfer from block runs     yet in CI; see signoff/pending
+R28  high     with mod_offset and chain_high outside CI, 72 uV from the first  mod_offset and chain_high in CI where the CI time      mod_offset in signoff/bafrailsense.toml, at tt
+              integrator's switches and DAC passes every CI row                allows, the model's 60 mV transfer from block runs     only, since its row names no corners; chain_high a
+                                                                                                                                      make target, run at tt only; CI 68.3 minutes on a
+                                                                                                                                      clean clone
 R29  high     device evaluation alone fills 10 s per us at 887 transistors;    idle keeps brs_seq in d_cosim; the logic's current     idle in CI with d_cosim; the logic's own current
               an idle bench with brs_seq as kit cells costs 65 CPU-minutes     added from its gate-level netlist once synthesised     waits for the flow
-R30  high     front gain 8.93 at tt and 9.41 at ss_cold: plate-to-gate charge  front gain within 1.5 % of nominal at every corner     cal_step prints front_gain at every corner (9.14,
-              sharing does not track over process and temperature                                                                     9.31, 9.08 against 9.18); no row yet
+R30  high     front gain 8.93 at tt and 9.41 at ss_cold: plate-to-gate charge  front gain within 1.5 % of nominal at every corner     cal_step prints front_gain at every corner in CI:
+              sharing does not track over process and temperature                                                                     9.18, 9.32 and 9.08 against 9.18; no row yet
 ==== ======== ================================================================ ====================================================== ===================================================
 
 The sink bench prints the substrate current of both 5 V devices. It is largest at ss_cold with a
@@ -87,4 +94,13 @@ P12  high     3.73 V drain to source on a series PMOS of the run NOR in        n
               brs_clkgen, rail first at tt, as the state latches turn: the     gear hold that node at 0.6 V, so the startup deck      trapezoidal; open
               trapezoidal rule at trtol 7 steps 0.83 ns over the edge and      needs gear integration and the stack nodes a defined
               leaves the stack node at -1.92 V                                 path
+P13  high     mod_offset with mismatch: 28.4, 40.8, 14.9 and 26.1 uV at tt on  not resolved; the deck prints no figure that has not   mod_offset at every corner with 8 samples, in CI;
+              samples 4, 6, 7 and 8, and the figure of samples 2, 3 and 5      settled within 0.5 uV, and 16 periods do not settle    open
+              moves by 2.6 to 3.5 uV between one chop period and two           either
+P14  medium   offset read as the time average of the buffer output gave 25 to  the deck reads the settled output 1 ns before each P1  offset at every corner with 8 samples, in CI
+              45 uV at tt and ff_hot, against 0.1 to 6 uV in the settled       fall, where the front gain is defined, and prints the
+              output: the average holds the handover spikes after P1 opens,    time average beside it
+              which Cs1 never samples
+P15  high     at ss_cold with the rail first the sequencer never raises FRAME  not found yet                                          startup at every corner in both orders, in CI; open
+              in 113 us, so no valid bitstream is shown
 ==== ======== ================================================================ ====================================================== ===================================================

@@ -47,6 +47,7 @@ n_periods   Sample 1                    Sample 2
 Each count was exactly half, so every figure comes from the change of the first integrator, which
 moved 0.09 and -0.46 mV over two periods and -6.80 and 1.60 mV over sixteen. The figure does not
 settle within 0.5 uV at either length, and over sixteen periods sample 1 misses the row. CI runs
-two periods, where the settling test withholds the figure of sample 2, so the row fails there as
-it should. A settled figure would need a longer window at 24 runs, about 470 CPU-minutes at
-sixteen periods, or a first integrator that stops drifting.
+two periods, which a 16-period window at 24 runs would multiply to about 470 CPU-minutes. In the
+development run of the sign-off configuration at tt, samples 4, 6, 7 and 8 gave 28.4, 40.8, 14.9
+and 26.1 uV, sample 1 gave 0.63 uV, and samples 2, 3 and 5 printed no figure. The row misses by a
+wide margin with mismatch, and the drift of the first integrator is not explained yet.

@@ -70,3 +70,16 @@ leaves the samples jumping by a millivolt, so the deck keeps gear at trtol 7. It
 to the edges: about 75 a cycle within 20 ns of the rising CLK edge and 150 in the 40 ns of the
 handover, where the phases, the level shifters of the rail switches, the 5 V plates and the
 buffer's inputs move one after the other.
+
+Where the offset is read
+------------------------
+
+The first CI run with the present clock generator read the offset as the time average of the buffer
+output over the 16 chop periods and gave 25.4 to 37.1 uV at tt and 30.7 to 44.7 uV at ff_hot, but
+4.5 to 14.6 uV at ss_cold. Between P1 falling and the end of the handover the output carries spikes
+of about 1 mV, first the P1 edge kicking it through the sampling switches and then the pairs
+changing over, and none of it reaches Cs1, whose charge is set as P1 falls. The nominal front gain
+that refers the offset to the input is also defined on the value that phi1 leaves on Cs1. The deck
+therefore reads the settled output 1 ns before each of the 256 P1 falls of the window and averages
+those samples, and it prints the time average beside it as vos_avg_uv. A window with its 256th P1
+fall outside its last cycle prints no figure.
