@@ -54,7 +54,7 @@ from the clean-clone CI run given under Benches, and the last column names the b
 | idle_core, typical VDD current with the sink off | 800 uA | 560.3 uA, met | idle, tt, the two chop periods from MRST |
 | idle_rail, typical rail current with the sink off | 50 uA | 10.23 uA, met | idle, tt |
 | startup_valid, from the later rail to a valid bitstream | 50 us | 13.50 us at tt in both orders, 16.01 us at ss_cold with VDD first, 13.50 and 15.00 us at ff_hot; at ss_cold with the rail first FRAME never rises and no figure is printed, not met | startup, both orders |
-| startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 3.73 V (rail first) and 3.33 V (VDD first) at tt on a NOR stack node of brs_clkgen; 7.10 V and 2.34 V at ss_cold and 4.64 V at ff_hot with VDD first on the kit nor2 of the brs_sarm latch, not met | startup, both orders |
+| startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 3.73 V (rail first) and 3.33 V (VDD first) at tt on a NOR stack node of brs_clkgen; 7.10 V (VDD first) and 2.34 V (rail first) at ss_cold and 4.64 V and 4.62 V at ff_hot on the kit nor2 of the brs_sarm latch, not met | startup, both orders |
 | mod_offset, modulator input offset at the sense input, 2 chop periods, 8 mismatch samples at tt (project row) | 5 uV | at tt 0.63 to 40.8 uV over the five samples that print a figure, three withheld as unsettled, not met | mod_offset |
 | chain_high at 60 mV (project row, make target) | +-3 %FS, integrators 0.3 to 1.5 V | -0.75 %FS at tt, first integrator to 1.564 V and second to 1.530 V, swing rows not met; not run at ss_cold or ff_hot | `signoff sim benches/long.toml chain_high --corner tt`, development run |
 
@@ -71,7 +71,7 @@ tolerance moved the settled samples by as much as the 1.85 mV step (doc/notes/wh
 
 mod_offset misses with mismatch and its figure does not settle within 0.5 uV between one chop
 period and two, nor between eight and sixteen (doc/notes/modulator_offset.rst). The startup
-stress at tt is the simulator's, the trapezoidal rule stepping over a state-latch edge onto an
+stress at tt with the rail first is the simulator's, the trapezoidal rule stepping over a state-latch edge onto an
 isolated stack node; at the other corners it sits on the kit cells of the comparator latch
 (doc/design_review.rst, P12).
 
