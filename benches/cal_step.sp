@@ -92,7 +92,7 @@ cload_frame frame 0 20f
 cload_rail_ok rail_ok 0 20f
 
 .options klu
-.save v(vdd) v(run) v(mrst) v(sink_en) v(p1) v(bop) v(bon) v(sns_p) v(sns_n) v(bench_temp) v(chop)
+.save v(vdd) v(run) v(mrst) v(sink_en) v(p1) v(bop) v(bon) v(sns_p) v(sns_n) v(bench_temp)
 * Gear integration, as in the offset deck: with the trapezoidal rule the simulator crosses each
 * reset edge in one step and rings, and the charge left on the floating top plates then changes
 * from cycle to cycle

@@ -12,12 +12,14 @@ settle whatever their delay from the synthesised gates.
 State lines
 -----------
 
-| NEXT_RSTA | NEXT_RSTB | Cycle |
-|---|---|---|
-| 0 | 0 | held: phases static, no select or reset, every rail plate on SNS_P |
-| 1 | 1 | reset only: both pairs reset, after RUN and before the first active phase |
-| 0 | 1 | pair A selected, pair B in reset |
-| 1 | 0 | pair B selected, pair A in reset |
+=========  =========  =========================================================================
+NEXT_RSTA  NEXT_RSTB  Cycle
+=========  =========  =========================================================================
+0          0          held: phases static, no select or reset, every rail plate on SNS_P
+1          1          reset only: both pairs reset, after RUN and before the first active phase
+0          1          pair A selected, pair B in reset
+1          0          pair B selected, pair A in reset
+=========  =========  =========================================================================
 
 NEXT_CHOP is the chop phase of the cycle. The selected pair puts its AP plate on SNS_N while CHOP is
 high and its AN plate while it is low. brs_seq always passes through a reset-only cycle when it
@@ -34,16 +36,18 @@ second copy, which gives the non-overlap. The phi1 chain is gated with P1, so it
 the generator is held. The phi2 chain runs freely, because it times the handover window, which
 must also take the held state.
 
-| Edge | Placed by |
-|---|---|
-| P1 falls, bottom plate opens | CLK falling |
-| P1D falls | starved stage after P1 |
-| P2 rises, selects and resets open | second starved stage, after P1D |
-| latches open, every rail plate released | third starved stage, after P2 (the reset guard) |
-| latches close, new rail plates, selects and resets close | fourth starved stage (break before make) |
-| P2 falls | CLK rising |
-| P2D falls | third starved stage, fast side |
-| P1 rises | fourth starved stage, after P2D |
+========================================================  ===============================================
+Edge                                                      Placed by
+========================================================  ===============================================
+P1 falls, bottom plate opens                              CLK falling
+P1D falls                                                 starved stage after P1
+P2 rises, selects and resets open                         second starved stage, after P1D
+latches open, every rail plate released                   third starved stage, after P2 (the reset guard)
+latches close, new rail plates, selects and resets close  fourth starved stage (break before make)
+P2 falls                                                  CLK rising
+P2D falls                                                 third starved stage, fast side
+P1 rises                                                  fourth starved stage, after P2D
+========================================================  ===============================================
 
 The rail plates are released only after a cycle that ran phi1, taken from a slow node that P1
 discharges and one PMOS of L = 8 um recharges well after the window has closed. In the held state
@@ -61,15 +65,17 @@ Figures of the clkgen bench (`signoff sim signoff/bafrailsense.toml clkgen --cor
 state_ns=0.3,3`, schematic), with the state lines crossing mid-supply 0.3 ns or 3 ns after CLK.
 The timing figures come from the deck's run at 0.5 ns steps.
 
-| Figure | tt | ss_cold | ff_hot | Row |
-|---|---|---|---|---|
-| phi1 to phi2 non-overlap | 5.12 ns | 10.67 ns | 2.95 ns | 1 ns |
-| phi2 to phi1 non-overlap | 3.50 ns | 5.88 ns | 2.47 ns | 1 ns |
-| rail break before make | 5.85 ns | 11.63 ns | 3.70 ns | 1 ns |
-| reset opening to first rail control moving | 10.08 ns | 21.51 ns | 6.51 ns | 3 ns |
-| plate error over phi1 | 0 ns in 3.86 us | 0 ns in 3.79 us | 0 ns in 3.89 us | 0.1 ns |
-| CHOP edges, four expected | 4 | 4 | 4 | exactly 4 |
-| time points per cycle, 20 ns step limit | 122 to 126 | 119 to 128 | 120 to 125 | |
+==========================================  ===============  ===============  ===============  =========
+Figure                                      tt               ss_cold          ff_hot           Row
+==========================================  ===============  ===============  ===============  =========
+phi1 to phi2 non-overlap                    5.12 ns          10.67 ns         2.95 ns          1 ns
+phi2 to phi1 non-overlap                    3.50 ns          5.88 ns          2.47 ns          1 ns
+rail break before make                      5.85 ns          11.63 ns         3.70 ns          1 ns
+reset opening to first rail control moving  10.08 ns         21.51 ns         6.51 ns          3 ns
+plate error over phi1                       0 ns in 3.86 us  0 ns in 3.79 us  0 ns in 3.89 us  0.1 ns
+CHOP edges, four expected                   4                4                4                exactly 4
+time points per cycle, 20 ns step limit     122 to 126       119 to 128       120 to 125
+==========================================  ===============  ===============  ===============  =========
 
 Both state delays give the same figures to within 0.1 ns.
 

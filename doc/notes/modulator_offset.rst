@@ -48,6 +48,6 @@ Each count was exactly half, so every figure comes from the change of the first 
 moved 0.09 and -0.46 mV over two periods and -6.80 and 1.60 mV over sixteen. The figure does not
 settle within 0.5 uV at either length, and over sixteen periods sample 1 misses the row. CI runs
 two periods, which a 16-period window at 24 runs would multiply to about 470 CPU-minutes. In the
-development run of the sign-off configuration at tt, samples 4, 6, 7 and 8 gave 28.4, 40.8, 14.9
+clean-clone CI run of 1833a2e at tt (schematic), samples 4, 6, 7 and 8 gave 28.4, 40.8, 14.9
 and 26.1 uV, sample 1 gave 0.63 uV, and samples 2, 3 and 5 printed no figure. The row misses by a
 wide margin with mismatch, and the drift of the first integrator is not explained yet.

@@ -74,8 +74,9 @@ buffer's inputs move one after the other.
 Where the offset is read
 ------------------------
 
-The first CI run with the present clock generator read the offset as the time average of the buffer
-output over the 16 chop periods and gave 25.4 to 37.1 uV at tt and 30.7 to 44.7 uV at ff_hot, but
+A development run of the sign-off configuration with the present clock generator (`.ci/run` on a
+clean clone of 91958d5, stopped once the offset, startup and cal_step runs had ended, schematic)
+read the offset as the time average of the buffer output over the 16 chop periods and gave 25.4 to 37.1 uV at tt and 30.7 to 44.7 uV at ff_hot, but
 4.5 to 14.6 uV at ss_cold. Between P1 falling and the end of the handover the output carries spikes
 of about 1 mV, first the P1 edge kicking it through the sampling switches and then the pairs
 changing over, and none of it reaches Cs1, whose charge is set as P1 falls. The nominal front gain

@@ -60,3 +60,18 @@ Sequencer builds with short windows
 brs_seq did not elaborate with 16-cycle windows (WIN_LOG2 = 4), because the saturation of the gain
 word selected the bits above 17 of a word only 18 bits wide. It now compares the shifted word with
 zero, which is the same test for every width; seq_smoke still meets its rows.
+
+Startup stress on stack nodes
+-----------------------------
+
+The startup bench gave 3.73 V from drain to source of M78 of brs_clkgen at tt with the rail first.
+M78 and M79 are the series PMOS of the NOR that makes run_ln, and the node between them is held
+only by the two devices. As the state latches turn from pair A to pair B, the deck's trapezoidal
+rule at trtol 7 crossed the edge in 0.83 ns steps and left that node at -1.92 V, where it stayed
+for tens of nanoseconds. Copies of the same deck run by hand to 40 us with trtol 1 or with gear
+integration kept the node at 0.64 V and 0.62 V at lowest, so the excursion is the simulator's. The
+bench still integrates with the trapezoidal rule, and at ss_cold and ff_hot its worst device is the
+kit nor2 of the brs_sarm latch (7.10 V and 4.64 V with VDD first, clean-clone CI run of 1833a2e,
+schematic). The fix is gear integration in the startup deck, at about twice its cost, and gates of
+the project's own in brs_sarm and brs_dac. Neither is done, and the row is open.
+
