@@ -161,8 +161,9 @@ The whole of .ci/run on a clean clone of commit 1833a2e with an empty HOME, with
 (82 tests), `signoff run` and its two planted faults, took 4095 s (68.3 minutes) on 8 cores with
 nothing else running, and ended with SIGNOFF OPEN, every failure listed in signoff/pending. The 24
 offset runs and the 6 startup runs set most of it. The whole-IP figures matched the development run
-to the last printed digit, and the offset figures are those of this run. The commits after it
-change only the README, doc/ and the text of signoff/pending.
+to the last printed digit, and the offset figures are those of this run. A second clean-clone run,
+of 8ce2148 (one unused save fewer in cal_step, and documents), took 4367 s (72.8 minutes) and gave
+the same figures and verdict.
 
 ## Simulation cost
 
