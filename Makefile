@@ -22,9 +22,9 @@ startup: netlists rtl
 mod-offset: netlists rtl
 	signoff sim signoff/bafrailsense.toml mod_offset
 
-# chain at 60 mV, outside CI
+# chain at 60 mV
 chain-high: netlists rtl
-	signoff sim benches/long.toml chain_high
+	signoff sim signoff/bafrailsense.toml chain_high
 
 # the sampler, buffer and clocks alone, for the front-end gain
 sampler: netlists rtl
