@@ -85,19 +85,19 @@ C {devices/lab_pin.sym} 900 270 0 0 {name=l45 lab=FN}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l46 lab=ZP}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l47 lab=VSS}
 T {nulling resistor, above 1/gm2 at ff_hot} 940 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C1 W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C1 W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l48 lab=ZP}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l49 lab=OUTP}
-T {miller capacitor, 1.6 pF} 1240 345 0 0 0.2 0.2 {}
+T {miller capacitor, 1.4 pF} 1240 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 300 0 0 {name=R2 W=1 L=32 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 270 0 0 {name=l50 lab=FP}
 C {devices/lab_pin.sym} 1500 330 0 0 {name=l51 lab=ZN}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l52 lab=VSS}
 T {nulling resistor, above 1/gm2 at ff_hot} 1540 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=C2 W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=C2 W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 270 0 0 {name=l53 lab=ZN}
 C {devices/lab_pin.sym} 1800 330 0 0 {name=l54 lab=OUTN}
-T {miller capacitor, 1.6 pF} 1840 345 0 0 0.2 0.2 {}
+T {miller capacitor, 1.4 pF} 1840 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 300 0 0 {name=R3 W=0.35 L=1464 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 270 0 0 {name=l55 lab=OUTP}
 C {devices/lab_pin.sym} 2100 330 0 0 {name=l56 lab=MID}
