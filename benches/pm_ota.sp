@@ -15,7 +15,6 @@ vchopb chopb0 0 0
 rchop chop0 chop 1k
 rchopb chopb0 chopb 1k
 xchi sump sumn cinp cinn chop chopb vdd 0 brs_chop
-xcho outp outn coutp coutn chop chopb vdd 0 brs_chop
 
 * phi2 integrator network, next stage sampling capacitor as load
 xcsp sump vcm sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
@@ -46,8 +45,8 @@ ibm 0 cinn dc 0 ac 0
 vbc cms mid dc 0 ac 0
 ibc 0 mid dc 0 ac 0
 
-x1 inp inn outp outn mid cms vcmota ibn vdd 0 brs_ota
-.nodeset v(outp)=0.9 v(outn)=0.9 v(mid)=0.9 v(sump)=0.9 v(sumn)=0.9 v(coutp)=0.9 v(coutn)=0.9
+x1 inp inn coutp coutn mid cms vcmota ibn vdd 0 chop chopb brs_ota
+.nodeset v(mid)=0.9 v(sump)=0.9 v(sumn)=0.9 v(coutp)=0.9 v(coutn)=0.9
 
 .control
 set num_threads=1
@@ -57,7 +56,7 @@ let idd = -i(vsup) * 1e6
 echo "idd_ua = $&idd"
 
 * input-referred noise, the break source sits in series with the input
-noise v(outp, outn) vbp dec 10 1 10meg
+noise v(coutp, coutn) vbp dec 10 1 10meg
 setplot noise1
 let vn = inoise_spectrum
 let n1_nv = vn[0] * 1e9
@@ -65,7 +64,7 @@ let n1m_nv = vn[60] * 1e9
 echo "noise_1hz_nv_rthz = $&n1_nv"
 echo "noise_1mhz_nv_rthz = $&n1m_nv"
 
-save cinp cinn mid inp inn outp outn vbp#branch vbn#branch vbc#branch
+save cinp cinn mid inp inn coutp coutn vbp#branch vbn#branch vbc#branch
 
 * voltage injection
 alter @vbp[acmag] = 1
@@ -76,7 +75,7 @@ ac dec 40 1 1g
 let vdm = v(cinp) - v(cinn)
 let vcmr = v(mid)
 let vid = v(inp) - v(inn)
-let aol = (v(outp) - v(outn)) / vid
+let aol = (v(coutp) - v(coutn)) / vid
 set voltplot = $curplot
 
 * current injection

@@ -27,8 +27,7 @@ xsg1n t1n g1n P2 VDD VSS brs_sw_cs
 xci1p g1p y1p sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
 xci1n g1n y1n sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
 xchi g1n g1p a1p a1n chi chib VDD VSS brs_chop
-xota1 a1p a1n b1p b1n m1 m1 VCM IBN1 VDD VSS brs_ota
-xcho b1p b1n y1p y1n ch chb VDD VSS brs_chop
+xota1 a1p a1n y1p y1n m1 m1 VCM IBN1 VDD VSS ch chb brs_ota
 xsr1p g1p y1p MRST VDD VSS brs_sw_cs
 xsr1n g1n y1n MRST VDD VSS brs_sw_cs
 
@@ -67,7 +66,7 @@ xsg2p t2p g2p P2 VDD VSS brs_sw_cs
 xsg2n t2n g2n P2 VDD VSS brs_sw_cs
 xci2p g2p y2p sky130_fd_pr__cap_mim_m3_1 W=29.8 L=29.8 MF=1
 xci2n g2n y2n sky130_fd_pr__cap_mim_m3_1 W=29.8 L=29.8 MF=1
-xota2 g2n g2p y2p y2n m2 m2 VCM IBN2 VDD VSS brs_ota
+xota2 g2n g2p y2p y2n m2 m2 VCM IBN2 VDD VSS VDD VSS brs_ota
 xsr2p g2p y2p MRST VDD VSS brs_sw_cs
 xsr2n g2n y2n MRST VDD VSS brs_sw_cs
 

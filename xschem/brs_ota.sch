@@ -14,6 +14,8 @@ C {devices/ipin.sym} -400 -280 0 0 {name=p7 lab=VCM}
 C {devices/ipin.sym} -400 -260 0 0 {name=p8 lab=IBN}
 C {devices/iopin.sym} -400 -240 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -400 -220 0 0 {name=p10 lab=VSS}
+C {devices/ipin.sym} -400 -200 0 0 {name=p11 lab=CHOP}
+C {devices/ipin.sym} -400 -180 0 0 {name=p12 lab=CHOPB}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=4 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=IBN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IBN}
@@ -70,18 +72,18 @@ C {devices/lab_pin.sym} 20 300 0 1 {name=l36 lab=VDD}
 T {2x the cmfb diode} 40 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=M10 L=2 W=56 nf=28 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l37 lab=OUTP}
-C {devices/lab_pin.sym} 280 300 0 0 {name=l38 lab=FN}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l38 lab=GN}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l40 lab=VDD}
 T {load current density at 3.5x the current} 340 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=M11 L=2 W=56 nf=28 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l41 lab=OUTN}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l42 lab=FP}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l42 lab=GP}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l44 lab=VDD}
 T {load current density at 3.5x the current} 640 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=R1 W=1 L=32 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 270 0 0 {name=l45 lab=FN}
+C {devices/lab_pin.sym} 900 270 0 0 {name=l45 lab=GN}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l46 lab=ZP}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l47 lab=VSS}
 T {nulling resistor, above 1/gm2 at ff_hot} 940 345 0 0 0.2 0.2 {}
@@ -90,7 +92,7 @@ C {devices/lab_pin.sym} 1200 270 0 0 {name=l48 lab=ZP}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l49 lab=OUTP}
 T {miller capacitor, 1.4 pF} 1240 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 300 0 0 {name=R2 W=1 L=32 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1500 270 0 0 {name=l50 lab=FP}
+C {devices/lab_pin.sym} 1500 270 0 0 {name=l50 lab=GP}
 C {devices/lab_pin.sym} 1500 330 0 0 {name=l51 lab=ZN}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l52 lab=VSS}
 T {nulling resistor, above 1/gm2 at ff_hot} 1540 345 0 0 0.2 0.2 {}
@@ -174,3 +176,51 @@ C {devices/lab_pin.sym} 300 1230 0 0 {name=l102 lab=VSS}
 C {devices/capa.sym} 600 1200 0 0 {name=CW12 m=1 value=5f}
 C {devices/lab_pin.sym} 600 1170 0 0 {name=l103 lab=MID}
 C {devices/lab_pin.sym} 600 1230 0 0 {name=l104 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l201 lab=FN}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l202 lab=CHOP}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l203 lab=GN}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=l204 lab=VSS}
+T {chopper at the first stage outputs, inside the miller loop, so the outputs never swap} 40 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1500 0 0 {name=M17 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 1470 0 1 {name=l205 lab=FN}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=l206 lab=CHOPB}
+C {devices/lab_pin.sym} 320 1530 0 1 {name=l207 lab=GN}
+C {devices/lab_pin.sym} 320 1500 0 1 {name=l208 lab=VDD}
+T {small, it only passes the first stage current into the miller nodes} 340 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1500 0 0 {name=M18 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 1470 0 1 {name=l209 lab=FP}
+C {devices/lab_pin.sym} 580 1500 0 0 {name=l210 lab=CHOP}
+C {devices/lab_pin.sym} 620 1530 0 1 {name=l211 lab=GP}
+C {devices/lab_pin.sym} 620 1500 0 1 {name=l212 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1500 0 0 {name=M19 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 1470 0 1 {name=l213 lab=FP}
+C {devices/lab_pin.sym} 880 1500 0 0 {name=l214 lab=CHOPB}
+C {devices/lab_pin.sym} 920 1530 0 1 {name=l215 lab=GP}
+C {devices/lab_pin.sym} 920 1500 0 1 {name=l216 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1500 0 0 {name=M20 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1470 0 1 {name=l217 lab=FN}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l218 lab=CHOPB}
+C {devices/lab_pin.sym} 1220 1530 0 1 {name=l219 lab=GP}
+C {devices/lab_pin.sym} 1220 1500 0 1 {name=l220 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1500 0 0 {name=M21 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1470 0 1 {name=l221 lab=FN}
+C {devices/lab_pin.sym} 1480 1500 0 0 {name=l222 lab=CHOP}
+C {devices/lab_pin.sym} 1520 1530 0 1 {name=l223 lab=GP}
+C {devices/lab_pin.sym} 1520 1500 0 1 {name=l224 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1500 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1470 0 1 {name=l225 lab=FP}
+C {devices/lab_pin.sym} 1780 1500 0 0 {name=l226 lab=CHOPB}
+C {devices/lab_pin.sym} 1820 1530 0 1 {name=l227 lab=GN}
+C {devices/lab_pin.sym} 1820 1500 0 1 {name=l228 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1500 0 0 {name=M23 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1470 0 1 {name=l229 lab=FP}
+C {devices/lab_pin.sym} 2080 1500 0 0 {name=l230 lab=CHOP}
+C {devices/lab_pin.sym} 2120 1530 0 1 {name=l231 lab=GN}
+C {devices/lab_pin.sym} 2120 1500 0 1 {name=l232 lab=VDD}
+C {devices/capa.sym} 0 1800 0 0 {name=CW13 m=1 value=4f}
+C {devices/lab_pin.sym} 0 1770 0 0 {name=l233 lab=GN}
+C {devices/lab_pin.sym} 0 1830 0 0 {name=l234 lab=VSS}
+C {devices/capa.sym} 300 1800 0 0 {name=CW14 m=1 value=4f}
+C {devices/lab_pin.sym} 300 1770 0 0 {name=l235 lab=GP}
+C {devices/lab_pin.sym} 300 1830 0 0 {name=l236 lab=VSS}
