@@ -4,7 +4,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists chain chain-high offset mod-offset sampler startup profile test check clean
+.PHONY: all netlists chain chain-high offset mod-offset sampler startup crossings profile test check clean
 
 all: netlists rtl chain
 
@@ -25,6 +25,12 @@ mod-offset: netlists rtl
 # chain at 60 mV, outside CI
 chain-high: netlists rtl
 	signoff sim benches/long.toml chain_high
+
+# leaf benches at the crossing corners, outside CI, about 15 minutes on two cores
+CROSSING_BENCHES := sink sink_step bias_startup pm_buffer pm_ota switch sarm clkgen railok railsw seq_smoke
+CROSSING_CORNERS := ss_cold,ss_cold_high_rail,ff_hot_low_vdd,ss_low_rc_cold,ss_low_rc_hot,ff_high_rc_hot,ff_high_rc_cold
+crossings: netlists rtl
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out $(BUILD)/signoff/crossings
 
 # the sampler, buffer and clocks alone, for the front-end gain
 sampler: netlists rtl
