@@ -26,7 +26,7 @@ mod-offset: netlists rtl
 chain-high: netlists rtl
 	signoff sim benches/long.toml chain_high
 
-# leaf benches at the crossing corners, outside CI, about 15 minutes on two cores
+# leaf benches at the crossing corners, outside CI, about 16 minutes on two cores
 CROSSING_BENCHES := sink sink_step bias_startup pm_buffer pm_ota switch sarm clkgen railok railsw seq_smoke
 CROSSING_CORNERS := ss_cold,ss_cold_high_rail,ff_hot_low_vdd,ss_low_rc_cold,ss_low_rc_hot,ff_high_rc_hot,ff_high_rc_cold
 crossings: netlists rtl

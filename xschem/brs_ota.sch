@@ -108,11 +108,11 @@ C {devices/lab_pin.sym} 0 570 0 0 {name=l58 lab=OUTN}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l59 lab=MID}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l60 lab=VSS}
 T {about 1.3 Meg, light load on the output} 40 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=C3 W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=C3 W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 570 0 0 {name=l61 lab=OUTP}
 C {devices/lab_pin.sym} 300 630 0 0 {name=l62 lab=MID}
 T {feedforward across the sense resistor} 340 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=C4 W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=C4 W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 570 0 0 {name=l63 lab=OUTN}
 C {devices/lab_pin.sym} 600 630 0 0 {name=l64 lab=MID}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 600 0 0 {name=M12 L=2 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}

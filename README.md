@@ -104,7 +104,7 @@ column gives the worst over tt, ss_cold and ff_hot from `signoff run`, where a r
 | brs_sink | settling after SINK_EN | sink_step | 5.2 us to 0.05 % at both rails | 5.5 us at ss_cold |
 | brs_bias | V-to-I copy of the IREF pin voltage, start-up branch, VCM_IN, VCM_OUT | bias_startup | 10.0 uA outputs, 10.4 us from the start of a 10 us VDD and rail ramp | 11.0 us at ss_cold |
 | brs_fdda | gain-10 chopped FDDA, resistive-average CMFB | pm_buffer | 76.3 / 67.2 deg (dm / cm), gain 10.13, raw offset 0.285 mV (1 sigma, 8 samples), 14.7 nV/rtHz, 275 uA, 1.96 pF input | 74.9 / 67.0 deg, 18.5 nV/rtHz |
-| brs_ota | two-stage Miller OTA with CMFB, both integrators | pm_ota | 71.9 / 74.6 deg, 75.1 dB, 20.1 MHz, 109 uA; second integrator at 7 uA bias 81.7 / 75.7 deg | 65.2 / 60.0 deg, 14.2 MHz at ff_hot |
+| brs_ota | two-stage Miller OTA with CMFB, both integrators | pm_ota | 71.4 / 78.5 deg, 75.1 dB, 19.8 MHz, 109 uA; second integrator at 7 uA bias 80.9 / 80.4 deg | 64.7 / 64.6 deg, 14.1 MHz at ff_hot |
 | brs_chop, brs_sw_mid, brs_sw_cs, brs_sw_hold | first-integrator chopper, low-threshold transmission gates, plate hold | switch | settling 10.1 ns over 0.4 to 1.4 V, hold 84 uA at 0.1 V | 13.0 ns at ss_cold |
 | brs_sarm, brs_dac | StrongARM with NOR latch, reference switches; brs_dff, flip-flop with loaded latch nodes for BIT and the chopper timing | sarm | 0.61 ns decision for 1 mV | 1.08 ns at ss_cold |
 | brs_clkgen | non-overlapping phases and delayed copies, handover window, state latches, selects, resets, rail plates, CHOP | clkgen, state lines 0.3 and 3 ns after CLK | 5.12 / 3.51 ns non-overlap, 5.85 ns break-before-make, plates move 10.4 ns after a reset opens, rail plates 0 ns in error over 3.86 us of phi1, 4 CHOP edges | 2.46 ns non-overlap, 3.65 ns break-before-make and a 6.51 ns reset guard at ff_hot |
@@ -118,7 +118,10 @@ samples a corner). The comparator's output stage pulls up through a pfet of L = 
 the likely cause, but this has not been examined. The whole-IP decks hold RST_N low until both
 supplies are up.
 
-One leaf row is open: the first OTA's gain-bandwidth is 14.2 MHz at ff_hot against 15 MHz.
+One leaf row is open: the first OTA's gain-bandwidth is 14.1 MHz at ff_hot against 15 MHz.
+The brs_ota figures come from `signoff sim signoff/bafrailsense.toml pm_ota --corner
+tt,ss_cold,ff_hot` with the common-mode bypass capacitors at 8 x 8 um
+(doc/notes/ota_common_mode_sense.rst).
 
 The clkgen figures come from `signoff sim signoff/bafrailsense.toml clkgen --corner X --at
 state_ns=0.3,3` at tt, ss_cold and ff_hot (schematic). Both state delays agree within 0.1 ns.
@@ -126,6 +129,96 @@ state_ns=0.3,3` at tt, ss_cold and ff_hot (schematic). Both state delays agree w
 The buffer's phase margins are computed from its closed-loop transfer to the feedback pair's gates
 (T = H / (1 - H)), which holds because the signal and feedback pairs are identical and the divider
 sits inside the cell. The OTA's loop is broken at its inputs by voltage and current injection.
+
+## Crossings
+
+Each leaf bench is also run once, outside CI, at the crossings that the specification's ranges
+allow. The configuration benches/crossings.toml includes the sign-off configuration and adds six
+corners to its three. `signoff sim` with `--corner` judges every row of a bench at the corners it
+is given, in place of the corners that the row names, so the rows held to the project's corners or
+to tt alone are judged at the crossings as well. `make crossings` runs
+
+    signoff sim benches/crossings.toml sink sink_step bias_startup pm_buffer pm_ota switch sarm \
+      clkgen railok railsw seq_smoke --corner ss_cold,ss_cold_high_rail,ff_hot_low_vdd,\
+      ss_low_rc_cold,ss_low_rc_hot,ff_high_rc_hot,ff_high_rc_cold -j 2 --out build/signoff/crossings
+
+which takes about 16 minutes on two cores of a loaded machine and ends with a failure while a row
+misses. The whole-IP benches are not part of it.
+
+| Corner | Process | VDD | Temperature | Resistors and capacitors | Rail |
+|---|---|---|---|---|---|
+| ss_cold (project) | ss | 1.62 V | -40 C | high | 3.0 V |
+| ss_cold_high_rail | ss | 1.62 V | -40 C | high | 5.5 V |
+| ff_hot_low_vdd | ff | 1.62 V | 125 C | low | 3.0 V |
+| ss_low_rc_cold | ss | 1.62 V | -40 C | low | 3.0 V |
+| ss_low_rc_hot | ss | 1.62 V | 125 C | low | 3.0 V |
+| ff_high_rc_hot | ff | 1.98 V | 125 C | high | 5.5 V |
+| ff_high_rc_cold | ff | 1.98 V | -40 C | high | 5.5 V |
+
+The passive crossings set the supply and the rail that are hardest on their transistors, low for
+ss and high for ff, and run at both ends of the temperature range. The sink, sink_step and railsw
+benches sweep the rail over 3.0 and 5.5 V at every corner, and no other row moves with the rail,
+so ss_cold_high_rail repeats ss_cold.
+
+The figures below come from `make crossings` (schematic transistors). Each is the worst at that
+corner over the mismatch samples and the bench's sweeps (rail, state delay), or the range where a
+row has two bounds, and buffer_offset_raw is the sigma of its 8 samples. Figures in bold miss
+their row.
+
+| Bench | Row | Limit | ss_cold | ss_cold_high_rail | ff_hot_low_vdd | ss_low_rc_cold | ss_low_rc_hot | ff_high_rc_hot | ff_high_rc_cold | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sink | sink_current | 19.8 to 20.2 mA | 19.998 to 20.043 | 19.998 to 20.043 | 19.998 to 20.05 | 19.996 to 20.052 | 19.997 to 20.049 | 20.006 to 20.047 | 20.005 to 20.049 | met |
+| pm_buffer | pm_buffer_dm | >= 55 deg | 78.858 | 78.858 | 75.659 | 73.667 | 74.322 | 78.899 | 79.183 | met |
+| pm_buffer | pm_buffer_cm | >= 55 deg | 67.533 | 67.533 | 67.264 | 64.607 | 66.74 | 70.028 | 67.248 | met |
+| pm_ota | pm_ota_dm | >= 55 deg | 72.515 | 72.515 | 64.247 | 68.561 | 66.004 | 75.674 | 70.789 | met |
+| pm_ota | pm_ota_cm | >= 55 deg | 86.63 | 86.63 | 64.254 | 77.412 | 59.818 | 72.47 | 84.959 | met |
+| sink | sink_ratio | 19.94 to 20.06 mA | 19.998 to 20.043 | 19.998 to 20.043 | 19.998 to 20.05 | 19.996 to 20.052 | 19.997 to 20.049 | 20.006 to 20.047 | 20.005 to 20.049 | met |
+| sink_step | sink_settle | <= 16 us | 5.4687 | 5.4687 | 4.9454 | 3.9032 | 5.0231 | 7.3106 | 5.4074 | met |
+| bias_startup | bias_startup | <= 15 us | 10.975 | 10.975 | 10.125 | 9.9771 | 10.175 | 11.275 | 10.875 | met |
+| pm_buffer | buffer_offset_raw | <= 0.33 mV | 0.28491 | 0.28491 | 0.29166 | 0.28495 | 0.2922 | 0.29029 | 0.28112 | met |
+| pm_buffer | buffer_noise | <= 20 nV/rtHz | 12.463 | 12.463 | 18.738 | 12.083 | 18.928 | 18.885 | 11.835 | met |
+| pm_ota | pm_ota2_dm | >= 55 deg | 90.954 | 90.954 | 71.13 | 78.234 | 72.731 | 84.356 | 89.209 | met |
+| pm_ota | pm_ota2_cm | >= 55 deg | 87.248 | 87.248 | 71.174 | 79.718 | 67.888 | 78.319 | 85.866 | met |
+| pm_ota | ota_gain | >= 70 dB | 74.825 | 74.825 | **69.163** | 74.427 | 72.697 | 71.311 | 75.75 | missed at ff_hot_low_vdd |
+| pm_ota | ota_gbw | >= 15 MHz | 26.989 | 26.989 | **13.956** | 24.276 | **14.085** | **14.804** | 25.386 | missed at ff_hot_low_vdd, ss_low_rc_hot, ff_high_rc_hot |
+| switch | switch_settle | <= 23.5 ns | 13.021 | 13.021 | 9.3945 | 10.603 | 10.816 | 11.238 | 10.638 | met |
+| sarm | sarm_decision | <= 20 ns | 1.0825 | 1.0825 | 0.6363 | 1.0825 | 0.8565 | 0.5457 | 0.4468 | met |
+| sarm | sarm_correct | >= 1 flag | 1 | 1 | 1 | 1 | 1 | 1 | 1 | met |
+| railok | railok_rise | 1.6 to 2.8 V | 1.9855 to 2.0158 | 1.9855 to 2.0158 | 1.98 to 2.0103 | 1.9855 to 2.013 | 1.9828 to 2.0158 | 2.42 to 2.453 | 2.42 to 2.4509 | met |
+| railok | railok_fall | 1.6 to 2.8 V | 1.7407 to 1.7683 | 1.7407 to 1.7683 | 1.7462 to 1.771 | 1.7407 to 1.7683 | 1.7407 to 1.7683 | 2.134 to 2.1615 | 2.1337 to 2.1619 | met |
+| railsw | railsw_settle | <= 100 ns | 65.707 | 65.707 | 58.297 | 53.36 | 61.516 | 71.708 | 62.818 | met |
+| railsw | railsw_powerup_p | >= 1 flag | 1 | 1 | 1 | 1 | 1 | 1 | 1 | met |
+| railsw | railsw_powerup_n | <= 0 flag | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| railsw | railsw_stress | <= 1.98 V | 1.62 | 1.62 | 1.62 | 1.62 | 1.62 | 1.98 | 1.98 | met |
+| clkgen | clkgen_gap12 | >= 1 ns | 10.67 | 10.67 | 4.942 | 8.344 | 7.214 | 3.865 | 3.59 | met |
+| clkgen | clkgen_gap21 | >= 1 ns | 5.878 | 5.878 | 3.41 | 4.478 | 5.045 | 3.267 | 2.25 | met |
+| clkgen | clkgen_bbm | >= 1 ns | 11.514 | 11.514 | 6.33 | 9.052 | 9.129 | 5.038 | 3.97 | met |
+| clkgen | clkgen_chop_follow | 4 edges | 4 | 4 | 4 | 4 | 4 | 4 | 4 | met |
+| clkgen | clkgen_plates | <= 0.1 ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| clkgen | clkgen_plates_seen | >= 3.5 us | 3.7931 | 3.7931 | 3.8598 | 3.8243 | 3.8111 | 3.8696 | 3.9034 | met |
+| clkgen | clkgen_rst_guard | >= 3 ns | 22.018 | 22.018 | 10.88 | 16.87 | 15.1 | 8.36 | 6.97 | met |
+| seq_smoke | seq_smoke_read | 24 counts | 24 | 24 | 24 | 24 | 24 | 24 | 24 | met |
+| seq_smoke | seq_smoke_gain | 4288 counts | 4288 | 4288 | 4288 | 4288 | 4288 | 4288 | 4288 | met |
+| seq_smoke | seq_smoke_rail_loss | <= 0 flags | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| seq_smoke | seq_smoke_rail_hold | >= 1 flag | 1 | 1 | 1 | 1 | 1 | 1 | 1 | met |
+| seq_smoke | seq_smoke_chop | 7.99 to 8.01 us | 8 | 8 | 8 | 8 | 8 | 8 | 8 | met |
+| seq_smoke | seq_smoke_frame | 7.99 to 8.01 us | 8 | 8 | 8 | 8 | 8 | 8 | 8 | met |
+| seq_smoke | seq_smoke_reset_cycles | >= 1 cycles | 1.9992 | 1.9992 | 1.9992 | 1.9992 | 1.9992 | 1.9992 | 1.9992 | met |
+
+Two project rows miss at the crossings, both on the first integrator's OTA:
+
+- ota_gain, 69.16 dB at ff_hot_low_vdd against 70 dB (70.81 dB at ff_hot). With the output common
+  mode held at 0.9 V, the 1.62 V supply leaves the output PMOS (L = 2 um) 0.70 V of source-drain
+  voltage instead of 1.06 V. At 125 C its output conductance then rises from 1.48 to 2.16 uS, and
+  the output node's from 2.54 to 3.22 uS (operating points of the pm_ota deck at both corners).
+  A longer output PMOS would move the second pole and the compensation, so it was not changed.
+- ota_gbw, 13.96 MHz at ff_hot_low_vdd, 14.09 MHz at ss_low_rc_hot and 14.80 MHz at ff_high_rc_hot
+  against 15 MHz. The row already misses at ff_hot, and the larger common-mode bypass capacitors
+  took 1 to 2 % off it everywhere, which moved ff_high_rc_hot from 15.05 MHz below the bar.
+
+The common-mode margin of the same OTA was 54.52 degrees at ss_low_rc_hot before the bypass
+capacitors grew (doc/notes/ota_common_mode_sense.rst), and the OTA bench at tt, ss_cold and ff_hot
+was run again after the change. The whole-IP benches have not been run with it.
 
 ## Benches
 
@@ -260,6 +353,7 @@ against its budget of 4, and cal_step takes about 430 time points a cycle.
 | `make`, `make chain` | netlists every xschem leaf into build/xschem, compiles the sequencer for Icarus and runs the chain bench at tt, printing its figures |
 | `make offset`, `make startup`, `make mod-offset` | one bench of the sign-off configuration at every corner its rows name |
 | `make chain-high` | the chain at 60 mV from benches/long.toml, outside CI, at every corner |
+| `make crossings` | every leaf bench at the crossing corners of benches/crossings.toml, outside CI (see Crossings) |
 | `make sampler` | the sampler, buffer and clock generator at tt, printing the front-end gain |
 | `make profile BENCH=name FROM=t1 TO=t2 [CORNER=tt] [CONFIG=...] [AT=name=value]` | runs the bench through signoff, then a copy of its deck that stops at FROM and ends at TO, and prints the cost of that stretch (see Simulation cost) |
 | `make test` | runs the tcltest suites of the Tcl helpers in tcl/ |
