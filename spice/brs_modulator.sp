@@ -89,8 +89,6 @@ cwg1p g1p VSS 30f
 cwg1n g1n VSS 30f
 cwa1p a1p VSS 10f
 cwa1n a1n VSS 10f
-cwb1p b1p VSS 10f
-cwb1n b1n VSS 10f
 cwy1p y1p VSS 40f
 cwy1n y1n VSS 40f
 cwi2p i2p VSS 15f

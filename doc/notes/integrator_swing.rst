@@ -68,3 +68,33 @@ Cint1 = 1.94 pF. A fix must keep the first OTA's output from swinging out at the
 example by turning the output chopper while y1 is small, or by a faster slew of the OTA's outputs.
 Neither was tried. This was the second attempt at the chain_high swing rows, and
 chain_high_y1_high and chain_high_y2_high remain open.
+
+Chopper inside the first OTA
+----------------------------
+
+The third attempt removed the output swap. brs_ota now holds a small chopper between its first
+stage and its output transistors, inside the Miller loop, and the first integrator's OTA drives y1
+directly, so its outputs never exchange their voltages at a chop edge. Only the first stage's
+outputs swap, and they differ by y1 divided by the second stage's gain. The OTA's own figures are
+in OTA bandwidth at 125 C.
+
+==========  =================  ==================  ==================  ==================
+Corner      Mean error         y1 range            y2 range            Output chopper
+==========  =================  ==================  ==================  ==================
+tt          -0.75 %FS          0.385 to 1.564 V    0.353 to 1.530 V    outside the OTA
+tt          -0.75 %FS          0.290 to 1.608 V    0.254 to 1.622 V    inside
+ss_cold     +0.375 %FS         0.382 to 1.480 V    0.473 to 1.330 V    outside the OTA
+ss_cold     +1.5 %FS           0.401 to 1.439 V    0.608 to 1.192 V    inside
+ff_hot      -3.0 %FS           0.242 to 1.765 V    0.138 to 1.837 V    outside the OTA
+ff_hot      -1.875 %FS         0.353 to 1.738 V    0.273 to 1.679 V    inside
+==========  =================  ==================  ==================  ==================
+
+The runs were `signoff sim benches/long.toml chain_high --corner X` (schematic, whole IP); the rows
+outside the OTA at ss_cold and ff_hot come from `signoff sim signoff/bafrailsense.toml chain_high`
+with the commit before the change. With the chopper inside, ff_hot gained 1.1 %FS of mean error and
+most of its swing back, but tt lost about 0.1 V at both ends, and the peak at tt came about 0.5 us
+after a chop edge, with y1 1.29 V apart differentially. At 60 mV, 0.83 of the modulator's range,
+the settled loop alone takes y1 to within about 0.3 V of the rows (Modulator bench above), so the
+chop edge is not the only cause. This was the third attempt at the swing rows. chain_high_y1_low,
+chain_high_y1_high, chain_high_y2_low and chain_high_y2_high remain open. The chopper was kept,
+because it also brings ota_gbw within its row at every corner and crossing.
