@@ -92,9 +92,8 @@ ff_hot      -1.875 %FS         0.353 to 1.738 V    0.273 to 1.679 V    inside
 The runs were `signoff sim benches/long.toml chain_high --corner X` (schematic, whole IP); the rows
 outside the OTA at ss_cold and ff_hot come from `signoff sim signoff/bafrailsense.toml chain_high`
 with the commit before the change. With the chopper inside, ff_hot gained 1.1 %FS of mean error and
-most of its swing back, but tt lost about 0.1 V at both ends, and the peak at tt came about 0.5 us
-after a chop edge, with y1 1.29 V apart differentially. At 60 mV, 0.83 of the modulator's range,
-the settled loop alone takes y1 to within about 0.3 V of the rows (Modulator bench above), so the
-chop edge is not the only cause. This was the third attempt at the swing rows. chain_high_y1_low,
+most of its swing back, but tt lost about 0.1 V at both ends, with y1 up to 1.29 V apart
+differentially. At 60 mV, 0.83 of the modulator's range, the modulator deck alone already took y1
+from 0.360 to 1.524 V (Modulator bench above), so the chop edge is not the only cause. This was the third attempt at the swing rows. chain_high_y1_low,
 chain_high_y1_high, chain_high_y2_low and chain_high_y2_high remain open. The chopper was kept,
 because it also brings ota_gbw within its row at every corner and crossing.
