@@ -170,17 +170,17 @@ their row.
 | sink | sink_current | 19.8 to 20.2 mA | 19.998 to 20.043 | 19.998 to 20.043 | 19.998 to 20.05 | 19.996 to 20.052 | 19.997 to 20.049 | 20.006 to 20.047 | 20.005 to 20.049 | met |
 | pm_buffer | pm_buffer_dm | >= 55 deg | 78.858 | 78.858 | 75.659 | 73.667 | 74.322 | 78.899 | 79.183 | met |
 | pm_buffer | pm_buffer_cm | >= 55 deg | 67.533 | 67.533 | 67.264 | 64.607 | 66.74 | 70.028 | 67.248 | met |
-| pm_ota | pm_ota_dm | >= 55 deg | 72.515 | 72.515 | 64.247 | 68.561 | 66.004 | 75.674 | 70.789 | met |
-| pm_ota | pm_ota_cm | >= 55 deg | 86.63 | 86.63 | 64.254 | 77.412 | 59.818 | 72.47 | 84.959 | met |
+| pm_ota | pm_ota_dm | >= 55 deg | 66.399 | 66.399 | 60.668 | 64.66 | 62.742 | 70.806 | 65.197 | met |
+| pm_ota | pm_ota_cm | >= 55 deg | 84.43 | 84.43 | 62.304 | 75.112 | 57.893 | 70.552 | 82.834 | met |
 | sink | sink_ratio | 19.94 to 20.06 mA | 19.998 to 20.043 | 19.998 to 20.043 | 19.998 to 20.05 | 19.996 to 20.052 | 19.997 to 20.049 | 20.006 to 20.047 | 20.005 to 20.049 | met |
 | sink_step | sink_settle | <= 16 us | 5.4687 | 5.4687 | 4.9454 | 3.9032 | 5.0231 | 7.3106 | 5.4074 | met |
 | bias_startup | bias_startup | <= 15 us | 10.975 | 10.975 | 10.125 | 9.9771 | 10.175 | 11.275 | 10.875 | met |
 | pm_buffer | buffer_offset_raw | <= 0.33 mV | 0.28491 | 0.28491 | 0.29166 | 0.28495 | 0.2922 | 0.29029 | 0.28112 | met |
 | pm_buffer | buffer_noise | <= 20 nV/rtHz | 12.463 | 12.463 | 18.738 | 12.083 | 18.928 | 18.885 | 11.835 | met |
-| pm_ota | pm_ota2_dm | >= 55 deg | 90.954 | 90.954 | 71.13 | 78.234 | 72.731 | 84.356 | 89.209 | met |
-| pm_ota | pm_ota2_cm | >= 55 deg | 87.248 | 87.248 | 71.174 | 79.718 | 67.888 | 78.319 | 85.866 | met |
-| pm_ota | ota_gain | >= 70 dB | 74.825 | 74.825 | **69.163** | 74.427 | 72.697 | 71.311 | 75.75 | missed at ff_hot_low_vdd |
-| pm_ota | ota_gbw | >= 15 MHz | 26.989 | 26.989 | **13.956** | 24.276 | **14.085** | **14.804** | 25.386 | missed at ff_hot_low_vdd, ss_low_rc_hot, ff_high_rc_hot |
+| pm_ota | pm_ota2_dm | >= 55 deg | 88.104 | 88.104 | 69.688 | 76.448 | 71.515 | 82.179 | 85.628 | met |
+| pm_ota | pm_ota2_cm | >= 55 deg | 86.292 | 86.292 | 70.4 | 78.704 | 67.087 | 77.576 | 85.014 | met |
+| pm_ota | ota_gain | >= 70 dB | 74.825 | 74.825 | **69.159** | 74.427 | 72.697 | 71.307 | 75.75 | missed at ff_hot_low_vdd |
+| pm_ota | ota_gbw | >= 15 MHz | 28.721 | 28.721 | 15.511 | 26.739 | 15.765 | 15.91 | 26.58 | met |
 | switch | switch_settle | <= 23.5 ns | 13.021 | 13.021 | 9.3945 | 10.603 | 10.816 | 11.238 | 10.638 | met |
 | sarm | sarm_decision | <= 20 ns | 1.0825 | 1.0825 | 0.6363 | 1.0825 | 0.8565 | 0.5457 | 0.4468 | met |
 | sarm | sarm_correct | >= 1 flag | 1 | 1 | 1 | 1 | 1 | 1 | 1 | met |
@@ -205,20 +205,20 @@ their row.
 | seq_smoke | seq_smoke_frame | 7.99 to 8.01 us | 8 | 8 | 8 | 8 | 8 | 8 | 8 | met |
 | seq_smoke | seq_smoke_reset_cycles | >= 1 cycles | 1.9992 | 1.9992 | 1.9992 | 1.9992 | 1.9992 | 1.9992 | 1.9992 | met |
 
-Two project rows miss at the crossings, both on the first integrator's OTA:
+One project row misses at the crossings, on the first integrator's OTA:
 
-- ota_gain, 69.16 dB at ff_hot_low_vdd against 70 dB (70.81 dB at ff_hot). With the output common
+- ota_gain, 69.16 dB at ff_hot_low_vdd against 70 dB (70.80 dB at ff_hot). With the output common
   mode held at 0.9 V, the 1.62 V supply leaves the output PMOS (L = 2 um) 0.70 V of source-drain
   voltage instead of 1.06 V. At 125 C its output conductance then rises from 1.48 to 2.16 uS, and
   the output node's from 2.54 to 3.22 uS (operating points of the pm_ota deck at both corners).
   A longer output PMOS would move the second pole and the compensation, so it was not changed.
-- ota_gbw, 13.96 MHz at ff_hot_low_vdd, 14.09 MHz at ss_low_rc_hot and 14.80 MHz at ff_high_rc_hot
-  against 15 MHz. The row already misses at ff_hot, and the larger common-mode bypass capacitors
-  took 1 to 2 % off it everywhere, which moved ff_high_rc_hot from 15.05 MHz below the bar.
 
-The common-mode margin of the same OTA was 54.52 degrees at ss_low_rc_hot before the bypass
-capacitors grew (doc/notes/ota_common_mode_sense.rst), and the OTA bench at tt, ss_cold and ff_hot
-was run again after the change. The whole-IP benches have not been run with it.
+The pm_ota rows come from `signoff sim benches/crossings.toml pm_ota --corner` with the six
+crossing corners, and ss_cold from the sign-off configuration, with the OTA as it now stands: the
+common-mode bypass capacitors at 8 x 8 um, which brought the common-mode margin at ss_low_rc_hot
+from 54.52 degrees above the bar (doc/notes/ota_common_mode_sense.rst), and the Miller capacitors
+at 26 um with the chopper inside the OTA (doc/notes/ota_bandwidth.rst). The other rows come from
+`make crossings` with the earlier OTA, which none of their benches holds.
 
 ## Benches
 
