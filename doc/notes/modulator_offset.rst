@@ -94,7 +94,7 @@ Sample     Figure                                          Run
 2          (3.33 uV, 2.90 uV)                              sign-off run, stopped
 3          7.75 uV, first period within 0.49 uV            sign-off run, stopped
 6          2.43 uV, first period within 0.39 uV            copy of the deck, seed 6
-4, 5, 7, 8 not run                                         
+4,5,7,8    not run
 =========  ==============================================  ==============================
 
 The sign-off run was stopped after three samples to free its two runs for the copies with
