@@ -35,14 +35,6 @@ C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 lab=DN}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=SELPN}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l15 lab=VREFN}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=VSS}
-C {sky130_stdcells/nand2_1.sym} 1200 0 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1140 -20 0 0 {name=l17 lab=P2}
-C {devices/lab_pin.sym} 1140 20 0 0 {name=l18 lab=BIT}
-C {devices/lab_pin.sym} 1260 0 0 1 {name=l19 lab=SELPB}
-C {sky130_stdcells/nand2_1.sym} 1500 0 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1440 -20 0 0 {name=l20 lab=P2}
-C {devices/lab_pin.sym} 1440 20 0 0 {name=l21 lab=BITB}
-C {devices/lab_pin.sym} 1560 0 0 1 {name=l22 lab=SELNB}
 C {sky130_stdcells/inv_1.sym} 1800 0 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1760 0 0 0 {name=l23 lab=SELPB}
 C {devices/lab_pin.sym} 1840 0 0 1 {name=l24 lab=SELPN}
@@ -62,3 +54,44 @@ C {devices/lab_pin.sym} 600 330 0 0 {name=l32 lab=VSS}
 C {devices/capa.sym} 900 300 0 0 {name=CW4 m=1 value=3f}
 C {devices/lab_pin.sym} 900 270 0 0 {name=l33 lab=SELNP}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l34 lab=VSS}
+T {selects, the reference switches close with P2} 0 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 600 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l202 lab=P2}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l203 lab=SELPB}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l204 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 600 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 570 0 1 {name=l205 lab=VDD}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l206 lab=BIT}
+C {devices/lab_pin.sym} 320 630 0 1 {name=l207 lab=SELPB}
+C {devices/lab_pin.sym} 320 600 0 1 {name=l208 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M7 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 570 0 1 {name=l209 lab=SELPB}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l210 lab=P2}
+C {devices/lab_pin.sym} 620 630 0 1 {name=l211 lab=selpb_n1}
+C {devices/lab_pin.sym} 620 600 0 1 {name=l212 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M8 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 570 0 1 {name=l213 lab=selpb_n1}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l214 lab=BIT}
+C {devices/lab_pin.sym} 920 630 0 1 {name=l215 lab=VSS}
+C {devices/lab_pin.sym} 920 600 0 1 {name=l216 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 600 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l217 lab=VDD}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l218 lab=P2}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l219 lab=SELNB}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l220 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 600 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 570 0 1 {name=l221 lab=VDD}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l222 lab=BITB}
+C {devices/lab_pin.sym} 1520 630 0 1 {name=l223 lab=SELNB}
+C {devices/lab_pin.sym} 1520 600 0 1 {name=l224 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M11 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 570 0 1 {name=l225 lab=SELNB}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l226 lab=P2}
+C {devices/lab_pin.sym} 1820 630 0 1 {name=l227 lab=selnb_n1}
+C {devices/lab_pin.sym} 1820 600 0 1 {name=l228 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=M12 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 570 0 1 {name=l229 lab=selnb_n1}
+C {devices/lab_pin.sym} 2080 600 0 0 {name=l230 lab=BITB}
+C {devices/lab_pin.sym} 2120 630 0 1 {name=l231 lab=VSS}
+C {devices/lab_pin.sym} 2120 600 0 1 {name=l232 lab=VSS}

@@ -78,15 +78,6 @@ T {equal loads whatever the latch state} 940 345 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 1200 300 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1160 300 0 0 {name=l47 lab=OB}
 C {devices/lab_pin.sym} 1240 300 0 1 {name=l48 lab=SB}
-C {sky130_stdcells/nor2_1.sym} 1500 300 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1440 280 0 0 {name=l49 lab=SB}
-C {devices/lab_pin.sym} 1440 320 0 0 {name=l50 lab=OUTN}
-C {devices/lab_pin.sym} 1560 300 0 1 {name=l51 lab=OUTP}
-T {sr latch, holds while both nodes precharge high} 1540 345 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 1800 300 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1740 280 0 0 {name=l52 lab=SA}
-C {devices/lab_pin.sym} 1740 320 0 0 {name=l53 lab=OUTP}
-C {devices/lab_pin.sym} 1860 300 0 1 {name=l54 lab=OUTN}
 T {a latch gate on the regenerating nodes loads them by its state, which gave several mV of hysteresis} 0 1000 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2100 300 0 0 {name=CW1 m=1 value=3f}
 C {devices/lab_pin.sym} 2100 270 0 0 {name=l55 lab=OA}
@@ -110,3 +101,44 @@ C {devices/lab_pin.sym} 1200 630 0 0 {name=l66 lab=VSS}
 C {devices/capa.sym} 1500 600 0 0 {name=CW7 m=1 value=2f}
 C {devices/lab_pin.sym} 1500 570 0 0 {name=l67 lab=SB}
 C {devices/lab_pin.sym} 1500 630 0 0 {name=l68 lab=VSS}
+T {sr latch, holds while both nodes precharge high} 0 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1300 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l202 lab=SB}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l203 lab=outp_n1}
+C {devices/lab_pin.sym} 20 1300 0 1 {name=l204 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 1300 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 1270 0 1 {name=l205 lab=outp_n1}
+C {devices/lab_pin.sym} 280 1300 0 0 {name=l206 lab=OUTN}
+C {devices/lab_pin.sym} 320 1330 0 1 {name=l207 lab=OUTP}
+C {devices/lab_pin.sym} 320 1300 0 1 {name=l208 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=M14 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1270 0 1 {name=l209 lab=OUTP}
+C {devices/lab_pin.sym} 580 1300 0 0 {name=l210 lab=SB}
+C {devices/lab_pin.sym} 620 1330 0 1 {name=l211 lab=VSS}
+C {devices/lab_pin.sym} 620 1300 0 1 {name=l212 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=M15 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1270 0 1 {name=l213 lab=OUTP}
+C {devices/lab_pin.sym} 880 1300 0 0 {name=l214 lab=OUTN}
+C {devices/lab_pin.sym} 920 1330 0 1 {name=l215 lab=VSS}
+C {devices/lab_pin.sym} 920 1300 0 1 {name=l216 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 1300 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1270 0 1 {name=l217 lab=VDD}
+C {devices/lab_pin.sym} 1180 1300 0 0 {name=l218 lab=SA}
+C {devices/lab_pin.sym} 1220 1330 0 1 {name=l219 lab=outn_n1}
+C {devices/lab_pin.sym} 1220 1300 0 1 {name=l220 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 1300 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1270 0 1 {name=l221 lab=outn_n1}
+C {devices/lab_pin.sym} 1480 1300 0 0 {name=l222 lab=OUTP}
+C {devices/lab_pin.sym} 1520 1330 0 1 {name=l223 lab=OUTN}
+C {devices/lab_pin.sym} 1520 1300 0 1 {name=l224 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1300 0 0 {name=M18 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1270 0 1 {name=l225 lab=OUTN}
+C {devices/lab_pin.sym} 1780 1300 0 0 {name=l226 lab=SA}
+C {devices/lab_pin.sym} 1820 1330 0 1 {name=l227 lab=VSS}
+C {devices/lab_pin.sym} 1820 1300 0 1 {name=l228 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1300 0 0 {name=M19 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1270 0 1 {name=l229 lab=OUTN}
+C {devices/lab_pin.sym} 2080 1300 0 0 {name=l230 lab=OUTP}
+C {devices/lab_pin.sym} 2120 1330 0 1 {name=l231 lab=VSS}
+C {devices/lab_pin.sym} 2120 1300 0 1 {name=l232 lab=VSS}
