@@ -2,6 +2,7 @@ whole IP powering up, rails in either order, with the sequencer's own start-up c
 .param vsense = 20m
 .param t_rail = {rail_first > 0.5 ? 1u : 13u}
 .param t_core = {rail_first > 0.5 ? 13u : 1u}
+.param t_rst = {max(t_rail, t_core) + 11u}
 
 .include $ROOT/build/rtl/seq_path_w8.spice
 .include $ROOT/spice/brs_seq_cosim.spice
@@ -35,11 +36,13 @@ rrefp refp_s vrefp 10
 vrefn refn_s 0 pwl(0 0 {t_core} 0 {t_core + 10u} 0.40)
 rrefn refn_s vrefn 10
 
-* clock and reset through kit drivers on VDD, reset released with VDD
+* clock and reset through kit drivers on VDD
 vclk clkb_s 0 pulse({vdd} 0 0 2n 2n 248n 500n)
 rclk clkb_s clkb 50
 xclkdrv clkb 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
-vrst rst_s 0 {vdd}
+* the board's supervisor holds RST_N low until 1 us after the later supply is up, because brs_seq
+* has no power-on reset and a RST_N that follows VDD leaves its state unknown
+vrst rst_s 0 pwl(0 0 {t_rst} 0 {t_rst + 2n} {vdd})
 rrst rst_s rst_in 50
 xrstdrv rst_in 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 vreq cal_req 0 0
@@ -52,6 +55,8 @@ cframe frame 0 20f
 * every node is kept for the stress pass
 * the later rail reaches 90 % at about 22 us, and the run goes on 90 us past it
 .options klu
+* the trapezoidal rule stepped over latch edges and left stack nodes of the gates beyond the rails
+.option method=gear
 .param tstop = 113u
 .tran 0.5n {tstop} 0 20n uic
 
