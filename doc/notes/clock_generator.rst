@@ -57,7 +57,10 @@ change inside the window and cut a short P2 pulse when the generator stops. Each
 carries a 4 um by 4 um MIM capacitor, and the two pair latches have a 2 um by 2 um one from their
 inverted output to VDD, so they come up holding zero as VDD ramps.
 
-The cell has 156 transistors and 10 MIM capacitors, all drawn with junction areas. Every gate is
+run_ln, which holds phi1 off in the held state, is a multiplexer on the pair latches rather than a
+NOR, so that it has no stack node (doc/notes/run_gate_stack_node.rst).
+
+The cell has 155 transistors and 10 MIM capacitors, all drawn with junction areas. Every gate is
 minimum width except the phase drivers (200 fF each) and the CHOP drivers (150 fF), which are sized
 for edges of about 1 ns.
 
@@ -69,12 +72,12 @@ The timing figures come from the deck's run at 0.5 ns steps.
 Figure                                      tt               ss_cold          ff_hot           Row
 ==========================================  ===============  ===============  ===============  =========
 phi1 to phi2 non-overlap                    5.12 ns          10.67 ns         2.95 ns          1 ns
-phi2 to phi1 non-overlap                    3.50 ns          5.88 ns          2.47 ns          1 ns
-rail break before make                      5.85 ns          11.63 ns         3.70 ns          1 ns
-reset opening to first rail control moving  10.08 ns         21.51 ns         6.51 ns          3 ns
+phi2 to phi1 non-overlap                    3.51 ns          5.88 ns          2.47 ns          1 ns
+rail break before make                      5.82 ns          11.51 ns         3.72 ns          1 ns
+reset opening to first rail control moving  10.39 ns         22.02 ns         6.51 ns          3 ns
 plate error over phi1                       0 ns in 3.86 us  0 ns in 3.79 us  0 ns in 3.89 us  0.1 ns
 CHOP edges, four expected                   4                4                4                exactly 4
-time points per cycle, 20 ns step limit     122 to 126       119 to 128       120 to 125
+time points per cycle, 20 ns step limit     122 to 124       120 to 128       121 to 127
 ==========================================  ===============  ===============  ===============  =========
 
 Both state delays give the same figures to within 0.1 ns.

@@ -38,3 +38,13 @@ The 1.8 V stress row is judged on the kit's netlists as they are, so the row sta
 signoff/pending with this cause. Swapping the inputs moves the excursion rather than removing it,
 so x16 is unchanged. The drawn core will be simulated from extraction; the kit cells in brs_clkgen
 are not part of it.
+
+Comparator latch and DAC selects
+--------------------------------
+
+brs_clkgen was later rebuilt from gates of its own, but the latch of brs_sarm (two kit nor2) and
+the selects of brs_dac (two kit nand2) kept the same unloaded stack nodes. The startup bench found
+7.10 V at ss_cold with VDD first on X0 of a latch nor2. Both cells now use gates of their own with
+the kit cell's device sizes and input order (PMOS of 1 um on the high-threshold model, NMOS of
+0.65 um) and junction areas from the kit xschem symbols. The inverters stay kit cells, since they
+have no stack node.
