@@ -23,8 +23,7 @@ R10  medium   buffer raw offset square wave exceeds the stable range           r
 R11  high     whole-IP runs with a synthesised sequencer exceed CI time        d_cosim in transients, timed benches                   times in the README; whole-IP runs outside CI
 R12  medium   RAIL_OK dip in the sink-on window still gives a valid GAIN       RAIL_OK falling aborts a calibration                   sequencer bench; not built
 R13  high     a zero window at start-up held BIT at 0.50 for 65 ms at 20 mV    no zero window; t_valid on the shunt voltage           startup with brs_seq at every corner, in CI; valid
-                                                                                                                                      in 13.5 to 16.0 us except at ss_cold with the rail
-                                                                                                                                      first (P15)
+                                                                                                                                      in 20.50 to 21.00 us in both orders (P15)
 R14  high     a sink 0.95 % off passes its row and reads 2.3 % off             resistor-ratio sink held by an amplifier, 0.3 % row    sink_ratio, 16 samples, every corner; built, met
 R15  high     first-integrator flicker noise differs between the two windows   first OTA chopped inside its integrator                mod_offset and pm_ota .noise; not built
 R16  high     no transistor run above 20 mV, compression at 56 mV unseen       chain_high at 60 mV, model takes two transfer points   chain_high; not built
@@ -90,10 +89,10 @@ P11  high     cal_step missed at every corner (-62 %, +49.5 %, -2.75 %): the   t
               whole-IP deck let the modulator kick the buffer through Cs1 by a sequencer with Cs1 dumping on a fixed virtual ground,  development run (+0.17 % at reltol 1e-4)
               bit-dependent charge, and at reltol 1e-3 the settled samples     gear at reltol 3e-4
               moved by 0.1 mV with the operating point
-P12  high     3.73 V drain to source on a series PMOS of the run NOR in        not resolved; hand copies of the deck with trtol 1 or  startup in CI in both orders at every corner,
-              brs_clkgen, rail first at tt, as the state latches turn: the     gear hold that node at 0.6 V, so the startup deck      trapezoidal; open
-              trapezoidal rule at trtol 7 steps 0.83 ns over the edge and      needs gear integration and the stack nodes a defined
-              leaves the stack node at -1.92 V                                 path
+P12  high     3.73 V drain to source on a series PMOS of the run NOR in        run gate as a multiplexer with no stack node; gear     startup in CI in both orders at every corner:
+              brs_clkgen, rail first at tt, as the state latches turn: the     integration in the startup deck; gates of our own with 2.17 V at tt, up to 2.12 V at ss_cold and 2.23 V at
+              trapezoidal rule at trtol 7 steps 0.83 ns over the edge and      junction areas in brs_sarm and brs_dac                 ff_hot, on stack nodes of gates with junction
+              leaves the stack node at -1.92 V                                                                                        areas; open
 P13  high     mod_offset with mismatch: 28.4, 40.8, 14.9 and 26.1 uV at tt on  not resolved; the deck prints no figure that has not   mod_offset at every corner with 8 samples, in CI;
               samples 4, 6, 7 and 8, and the figure of samples 2, 3 and 5      settled within 0.5 uV, and 16 periods do not settle    open
               moves by 2.6 to 3.5 uV between one chop period and two           either
@@ -101,6 +100,7 @@ P14  medium   offset read as the time average of the buffer output gave 25 to  t
               45 uV at tt and ff_hot, against 0.1 to 6 uV in the settled       fall, where the front gain is defined, and prints the
               output: the average holds the handover spikes after P1 opens,    time average beside it
               which Cs1 never samples
-P15  high     at ss_cold with the rail first the sequencer never raises FRAME  not found yet                                          startup at every corner in both orders, in CI; open
-              in 113 us, so no valid bitstream is shown
+P15  high     at ss_cold with the rail first the sequencer never raises FRAME  the deck's RST_N followed VDD and never reset brs_seq; startup at every corner in both orders, in CI:
+              in 113 us, so no valid bitstream is shown                        it is now held low until 1 us after the later supply   valid in 20.50 to 21.00 us, met
+                                                                               (doc/notes/sequencer_power_up_reset.rst)
 ==== ======== ================================================================ ====================================================== ===================================================

@@ -65,13 +65,44 @@ Startup stress on stack nodes
 -----------------------------
 
 The startup bench gave 3.73 V from drain to source of M78 of brs_clkgen at tt with the rail first.
-M78 and M79 are the series PMOS of the NOR that makes run_ln, and the node between them is held
-only by the two devices. As the state latches turn from pair A to pair B, the deck's trapezoidal
+M78 and M79 were the series PMOS of the NOR that made run_ln, and the node between them was held
+only by the two devices. As the state latches turned from pair A to pair B, the deck's trapezoidal
 rule at trtol 7 crossed the edge in 0.83 ns steps and left that node at -1.92 V, where it stayed
-for tens of nanoseconds. Copies of the same deck run by hand to 40 us with trtol 1 or with gear
-integration kept the node at 0.64 V and 0.62 V at lowest, so the excursion is the simulator's. The
-bench still integrates with the trapezoidal rule, and at ss_cold and ff_hot its worst device is the
-kit nor2 of the brs_sarm latch (7.10 V and 4.64 V with VDD first, clean-clone CI run of 1833a2e,
-schematic). The fix is gear integration in the startup deck, at about twice its cost, and gates of
-the project's own in brs_sarm and brs_dac. Neither is done, and the row is open.
+for tens of nanoseconds. Copies of the same deck run by hand with trtol 1 or with gear integration
+kept the node at 0.64 V and 0.62 V at lowest, so the excursion was the simulator's
+(doc/notes/run_gate_stack_node.rst). At ss_cold and ff_hot the worst device was X0 of the kit nor2
+in the brs_sarm latch (7.10 V and 4.64 V with VDD first, clean-clone CI run of 1833a2e), whose
+kit netlist carries no junction areas (doc/notes/kit_cell_stack_node.rst).
 
+Three changes followed. run_ln is a multiplexer on the pair latches with no stack node, the latch
+of brs_sarm and the selects of brs_dac are gates of the project's own with junction areas in place
+of the kit nor2 and nand2, and the startup deck integrates with gear. The sarm bench keeps its rows
+with the new gates (0.64, 1.13 and 0.57 ns decisions at tt, ss_cold and ff_hot, `signoff sim
+signoff/bafrailsense.toml sarm`, schematic).
+
+The row still misses. What remains is the stack nodes of gates with junction areas, which the
+falling gate of the second series device to turn off carries 0.2 to 0.4 V beyond the supply, where
+only the subthreshold current of the off devices brings them back over tens of nanoseconds. The
+worst at tt are the series NMOS of the rail plate drivers of brs_clkgen (BP_P_n1, AP_P_n1,
+AN_P_n1, BN_P_n1), their series PMOS (BN_N_p2, BP_N_p2), P1_p2, rhold_p1 and run_in_n_p1, and the
+PMOS stack nodes of the comparator latch (outp_n1, outn_n1). A copy of the deck run to 50 us at tt
+with the rail first held BP_P_n1 at -0.34 to -0.37 V for 7 ns before BP_P rose, with time steps
+of 0.1 ns or less, so the figure is not an integration error. Meeting the row needs gates whose
+internal nodes are always driven, as the run gate now is.
+
+The startup bench with the three changes (`signoff sim signoff/bafrailsense.toml startup --corner X
+--at rail_first=0|1`, schematic) gave the figures below. The ff_hot figures of v18_max_v were read
+from the run's peaks file and the waveforms of its five highest pairs with the same 1 ns window,
+because the stress report had not finished when this was written.
+
+=======  ===========  ==========  =======================================  ==========
+Corner   Order        v18_max_v   Device and node pair                     t_valid_us
+=======  ===========  ==========  =======================================  ==========
+tt       rail first   2.17 V      M156 of brs_clkgen, BN_P to BN_P_n1      21.00
+tt       VDD first    2.17 V      M150 of brs_clkgen, BP_P to BP_P_n1      20.50
+ss_cold  rail first   2.08 V      M5 of brs_clkgen, P1 to P1_p2            21.00
+ss_cold  VDD first    2.12 V      M17 of brs_sarm, OUTN to outn_n1         20.51
+ff_hot   rail first   2.23 V      brs_clkgen, BN_P to BN_P_n1 and the      21.00
+                                  other three rail plate drivers
+ff_hot   VDD first    2.23 V      the same                                 20.50
+=======  ===========  ==========  =======================================  ==========

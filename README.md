@@ -53,8 +53,8 @@ from the clean-clone CI run given under Benches, and the last column names the b
 | front gain, sense input to the buffer output that phi1 leaves on Cs1 | 9.18 nominal | 9.18 at tt, 9.32 at ss_cold, 9.08 at ff_hot | cal_step, sink-off window |
 | idle_core, typical VDD current with the sink off | 800 uA | 560.3 uA, met | idle, tt, the two chop periods from MRST |
 | idle_rail, typical rail current with the sink off | 50 uA | 10.23 uA, met | idle, tt |
-| startup_valid, from the later rail to a valid bitstream | 50 us | 13.50 us at tt in both orders, 16.01 us at ss_cold with VDD first, 13.50 and 15.00 us at ff_hot; at ss_cold with the rail first FRAME never rises and no figure is printed, not met | startup, both orders |
-| startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 3.73 V (rail first) and 3.33 V (VDD first) at tt on a NOR stack node of brs_clkgen; 7.10 V (VDD first) and 2.34 V (rail first) at ss_cold and 4.64 V and 4.62 V at ff_hot on the kit nor2 of the brs_sarm latch, not met | startup, both orders |
+| startup_valid, from the later rail to a valid bitstream | 50 us | 21.00 us (rail first) and 20.50 us (VDD first) at tt, 21.00 and 20.51 us at ss_cold, 21.00 and 20.50 us at ff_hot, met | startup, both orders, `signoff sim` of each corner and order (gear, RST_N released 1 us after the later supply) |
+| startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 2.17 V at tt in both orders, on stack nodes of the rail plate drivers of brs_clkgen; 2.08 V (rail first) and 2.12 V (VDD first) at ss_cold, on P1_p2 of brs_clkgen and the PMOS stack node of the comparator latch; 2.23 V at ff_hot in both orders, on the rail plate drivers of brs_clkgen, not met | the same runs |
 | mod_offset, modulator input offset at the sense input, 2 chop periods, 8 mismatch samples at tt (project row) | 5 uV | at tt 0.63 to 40.8 uV over the five samples that print a figure, three withheld as unsettled, not met | mod_offset |
 | chain_high at 60 mV (project row, make target) | +-3 %FS, integrators 0.3 to 1.5 V | -0.75 %FS at tt, first integrator to 1.564 V and second to 1.530 V, swing rows not met; not run at ss_cold or ff_hot | `signoff sim benches/long.toml chain_high --corner tt`, development run |
 
@@ -71,9 +71,9 @@ tolerance moved the settled samples by as much as the 1.85 mV step (doc/notes/wh
 
 mod_offset misses with mismatch and its figure does not settle within 0.5 uV between one chop
 period and two, nor between eight and sixteen (doc/notes/modulator_offset.rst). The startup
-stress at tt with the rail first is the simulator's, the trapezoidal rule stepping over a state-latch edge onto an
-isolated stack node; at the other corners it sits on the kit cells of the comparator latch
-(doc/design_review.rst, P12).
+stress now sits on the stack nodes of gates with junction areas, which the last series device to
+turn off carries 0.2 to 0.4 V beyond the supply for tens of nanoseconds (doc/design_review.rst,
+P12, and doc/notes/whole_ip_benches.rst).
 
 ## Status
 
@@ -82,7 +82,7 @@ SPICE (spice/brs_core.sp, spice/brs_modulator.sp, spice/bafrailsense.sp), and th
 sequencer as SystemVerilog (rtl/brs_seq.sv), which runs inside ngspice through d_cosim with Icarus
 and drives the analog through kit buffers. brs_seq keeps the cycle state (the 16-cycle chop count,
 FRAME, the pair and the chop phase) and sets up the next cycle on the rising CLK edge. brs_clkgen
-is timing only, 156 transistors of its own with junction areas and no kit cells, and takes the
+is timing only, 155 transistors of its own with junction areas and no kit cells, and takes the
 state into latches inside its handover window (doc/notes/clock_generator.rst).
 
 CI judges chain, cal_step, offset, startup, idle and mod_offset at the corners their rows name.
@@ -106,8 +106,8 @@ column gives the worst over tt, ss_cold and ff_hot from `signoff run`, where a r
 | brs_fdda | gain-10 chopped FDDA, resistive-average CMFB | pm_buffer | 76.3 / 67.2 deg (dm / cm), gain 10.13, raw offset 0.285 mV (1 sigma, 8 samples), 14.7 nV/rtHz, 275 uA, 1.96 pF input | 74.9 / 67.0 deg, 18.5 nV/rtHz |
 | brs_ota | two-stage Miller OTA with CMFB, both integrators | pm_ota | 71.9 / 74.6 deg, 75.1 dB, 20.1 MHz, 109 uA; second integrator at 7 uA bias 81.7 / 75.7 deg | 65.2 / 60.0 deg, 14.2 MHz at ff_hot |
 | brs_chop, brs_sw_mid, brs_sw_cs, brs_sw_hold | first-integrator chopper, low-threshold transmission gates, plate hold | switch | settling 10.1 ns over 0.4 to 1.4 V, hold 84 uA at 0.1 V | 13.0 ns at ss_cold |
-| brs_sarm, brs_dac | StrongARM with NOR latch, reference switches; brs_dff, flip-flop with loaded latch nodes for BIT and the chopper timing | sarm | 0.61 ns decision for 1 mV | 1.08 ns at ss_cold |
-| brs_clkgen | non-overlapping phases and delayed copies, handover window, state latches, selects, resets, rail plates, CHOP | clkgen, state lines 0.3 and 3 ns after CLK | 5.12 / 3.51 ns non-overlap, 5.85 ns break-before-make, plates move 10.4 ns after a reset opens, rail plates 0 ns in error over 3.86 us of phi1, 4 CHOP edges | 2.46 ns non-overlap, 3.65 ns break-before-make and a 6.51 ns reset guard at ff_hot |
+| brs_sarm, brs_dac | StrongARM with NOR latch, reference switches, gates of their own; brs_dff, flip-flop with loaded latch nodes for BIT and the chopper timing | sarm | 0.64 ns decision for 1 mV | 1.13 ns at ss_cold |
+| brs_clkgen | non-overlapping phases and delayed copies, handover window, state latches, selects, resets, rail plates, CHOP | clkgen, state lines 0.3 and 3 ns after CLK | 5.12 / 3.51 ns non-overlap, 5.82 ns break-before-make, plates move 10.4 ns after a reset opens, rail plates 0 ns in error over 3.86 us of phi1, 4 CHOP edges | 2.47 ns non-overlap, 3.72 ns break-before-make and a 6.51 ns reset guard at ff_hot |
 | brs_railok | rail detector with hysteresis, RAIL_OK on VDD | railok | trips 2.20 to 2.23 V rising, 1.94 to 1.96 V falling, 8 samples | 1.74 to 2.45 V |
 | brs_lshift, brs_lshift_on, brs_railsw | rail-referenced level shifters and gate drivers, rail switch | railsw | plate settles in 54 to 62 ns, switches come up in their power-up state | 66 ns |
 | brs_seq (SystemVerilog, d_cosim) | cycle state and FRAME, windows, GAIN from accumulated running counts, READ, RAIL_OK handling | seq_smoke | READ 24 and GAIN 4288 for 3/8 and 5/8 bit patterns, CHOP and FRAME periods 8 us, two reset-only cycles after RUN, both flags cleared when RAIL_OK falls in a reading window | logic, tt only |
@@ -152,7 +152,8 @@ stress pass of startup included.
 | chain | 170 us | 1386 s | 1298 s | 1256 s | yes |
 | cal_step (front end, gear, reltol 3e-4) | 87 us | 534 s | 537 s | 491 s | yes |
 | idle | 57 us | 301 s | | | yes, tt |
-| startup, each order | 113 us and the stress pass | 1043 to 1113 s | 367 to 647 s | 578 to 1468 s | yes |
+| startup, each order, trapezoidal rule (1833a2e) | 113 us and the stress pass | 1043 to 1113 s | 367 to 647 s | 578 to 1468 s | yes |
+| startup, each order, gear (this commit, two runs at a time, load average 5 to 7) | 113 us and the stress pass | 1488 to 1557 s | 1403 to 1455 s | over 2400 s, of which the stress report took over 1100 s | yes |
 | offset, each of 8 samples | 167.5 us | 859 to 1045 s | 815 to 953 s | 671 to 780 s | yes |
 | mod_offset, each of 8 samples | 55.5 us | 235 to 262 s | not timed | not timed | yes |
 | chain_high | 170 us | 1275 s, a separate run with four to seven others | not run | not run | no, make chain-high |
@@ -201,7 +202,8 @@ the guard, the sink-off window, the guard with the sink on, and the sink-on wind
 85.5 us in an 87 us run. It takes the sequence from MRST and SINK_EN after RUN. A build with windows
 of 16 cycles first did not compile, because the saturation of the gain word in brs_seq selected a
 bit range that is empty for such short windows; it now compares the shifted word with zero, and
-cal_step keeps its 32-cycle windows. startup runs 90 us past the later rail's 90 % point, 113 us.
+cal_step keeps its 32-cycle windows. startup runs 90 us past the later rail's 90 % point, 113 us, and holds RST_N low until 1 us after
+the later supply reaches its setting (doc/notes/sequencer_power_up_reset.rst).
 The decks put 10 uF with 5 mOhm of ESR on the load end of the trace, as the load on this rail has.
 
 `make profile` runs a bench through signoff, copies the deck that signoff leaves in its run folder,
@@ -236,7 +238,15 @@ from cycle to cycle. Gear at trtol 7 takes about 1.7 times the time points of th
 and faster settings left the offset deck's samples jumping by a millivolt
 (doc/notes/offset_sampling.rst). cal_step also tightens reltol to 3e-4, which costs 1.7 times the
 run time, to resolve 2 % of a 1.85 mV step. The offset deck therefore runs at 5.7 to 6.7 s/us
-against its budget of 4, and cal_step takes about 430 time points a cycle.
+against its budget of 4, and cal_step takes about 430 time points a cycle. The startup deck integrates with
+gear as well, because the trapezoidal rule stepped over latch edges and left stack nodes of
+brs_clkgen volts beyond the supplies (doc/notes/run_gate_stack_node.rst). With the sequence now
+running at every corner its runs take 1400 to 1560 s at tt and ss_cold, against 1043 to 1113 s
+at tt with the trapezoidal rule. A copy of the deck at tt with the rail first, run by hand to
+50 us with the stress pass, spent 336 s in the transient with 13888 accepted and 4741 rejected time
+points; the deck has not been through `make profile` with gear. At ff_hot VDD is 1.98 V, above the 1.9 V level at which the stress
+pass writes a waveform, so nearly every node pair is written and the report alone took more than
+18 minutes in each order.
 
 | Deck | Stretch | s/us | Accepted | Rejected | Newton/us | Run |
 |---|---|---|---|---|---|---|
