@@ -91,9 +91,10 @@ of 0.1 ns or less, so the figure is not an integration error. Meeting the row ne
 internal nodes are always driven, as the run gate now is.
 
 The startup bench with the three changes (`signoff sim signoff/bafrailsense.toml startup --corner X
---at rail_first=0|1`, schematic) gave the figures below. The ff_hot figures of v18_max_v were read
+--at rail_first=0|1`, schematic) gave the figures below. The ff_hot figure with VDD first was read
 from the run's peaks file and the waveforms of its five highest pairs with the same 1 ns window,
-because the stress report had not finished when this was written.
+because the stress report had not finished when this was written. The same reading of the run
+with the rail first gave 2.233 V, and its report 2.2325 V.
 
 =======  ===========  ==========  =======================================  ==========
 Corner   Order        v18_max_v   Device and node pair                     t_valid_us
@@ -102,7 +103,7 @@ tt       rail first   2.17 V      M156 of brs_clkgen, BN_P to BN_P_n1      21.00
 tt       VDD first    2.17 V      M150 of brs_clkgen, BP_P to BP_P_n1      20.50
 ss_cold  rail first   2.08 V      M5 of brs_clkgen, P1 to P1_p2            21.00
 ss_cold  VDD first    2.12 V      M17 of brs_sarm, OUTN to outn_n1         20.51
-ff_hot   rail first   2.23 V      brs_clkgen, BN_P to BN_P_n1 and the      21.00
+ff_hot   rail first   2.23 V      M144 of brs_clkgen, AN_P to AN_P_n1      21.00
+ff_hot   VDD first    2.23 V      BN_P to BN_P_n1 of brs_clkgen and the    20.50
                                   other three rail plate drivers
-ff_hot   VDD first    2.23 V      the same                                 20.50
 =======  ===========  ==========  =======================================  ==========

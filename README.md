@@ -153,7 +153,7 @@ stress pass of startup included.
 | cal_step (front end, gear, reltol 3e-4) | 87 us | 534 s | 537 s | 491 s | yes |
 | idle | 57 us | 301 s | | | yes, tt |
 | startup, each order, trapezoidal rule (1833a2e) | 113 us and the stress pass | 1043 to 1113 s | 367 to 647 s | 578 to 1468 s | yes |
-| startup, each order, gear (this commit, two runs at a time, load average 5 to 7) | 113 us and the stress pass | 1488 to 1557 s | 1403 to 1455 s | over 2400 s, of which the stress report took over 1100 s | yes |
+| startup, each order, gear (this commit, two runs at a time, load average 5 to 7) | 113 us and the stress pass | 1488 to 1557 s | 1403 to 1455 s | 2506 s with the rail first, of which the stress report took about 1230 s | yes |
 | offset, each of 8 samples | 167.5 us | 859 to 1045 s | 815 to 953 s | 671 to 780 s | yes |
 | mod_offset, each of 8 samples | 55.5 us | 235 to 262 s | not timed | not timed | yes |
 | chain_high | 170 us | 1275 s, a separate run with four to seven others | not run | not run | no, make chain-high |
