@@ -22,9 +22,9 @@ startup: netlists rtl
 mod-offset: netlists rtl
 	signoff sim signoff/bafrailsense.toml mod_offset
 
-# chain at 60 mV
+# chain at 60 mV, outside CI
 chain-high: netlists rtl
-	signoff sim signoff/bafrailsense.toml chain_high
+	signoff sim benches/long.toml chain_high
 
 # leaf benches at the crossing corners, outside CI, about 16 minutes on two cores
 CROSSING_BENCHES := sink sink_step bias_startup pm_buffer pm_ota switch sarm clkgen railok railsw seq_smoke
