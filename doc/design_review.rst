@@ -25,7 +25,9 @@ R12  medium   RAIL_OK dip in the sink-on window still gives a valid GAIN       R
 R13  high     a zero window at start-up held BIT at 0.50 for 65 ms at 20 mV    no zero window; t_valid on the shunt voltage           startup with brs_seq at every corner, in CI; valid
                                                                                                                                       in 20.50 to 21.00 us in both orders (P15)
 R14  high     a sink 0.95 % off passes its row and reads 2.3 % off             resistor-ratio sink held by an amplifier, 0.3 % row    sink_ratio, 16 samples, every corner; built, met
-R15  high     first-integrator flicker noise differs between the two windows   first OTA chopped inside its integrator                mod_offset and pm_ota .noise; not built
+R15  high     first-integrator flicker noise differs between the two windows   first OTA chopped inside its integrator                mod_offset with 8 samples at every corner, in CI
+                                                                                                                                      (P13); pm_ota .noise prints the OTA's density; the
+                                                                                                                                      model's noise estimate not built
 R16  high     no transistor run above 20 mV, compression at 56 mV unseen       chain_high at 60 mV, model takes two transfer points   chain_high; not built
 R17  high     losing the rail with both flags high leaves a frozen reading     RAIL_OK falling clears both flags, recalibrates        sequencer bench cases; not built
 R18  high     first-cut sink gave 15.07 mA at a 3.0 V rail                     regulated resistor-ratio sink, gate drive from rail    sink at both rails; built, met
@@ -33,7 +35,7 @@ R19  high     1.0 V on Rs with bodies at VSS leaves the sink short at ss_cold  0
 R20  high     cascode substrate current, 1.4 to 1.7 % at 5.5 V, bypasses Rs    bodies on sources return it through Rs                 sink at 5.5 V printing isub_ua; built, met
 R21  high     a plain count difference errs by 2 counts in GAIN                accumulated running count, 8 fraction bits             sequencer bench with a known bitstream; not built
 R22  medium   three chopped residues and the modulator input add to 17 uV      5.8 uV a residue, 5 uV at the modulator input          mod_offset with 8 samples at every corner, in CI;
-                                                                                                                                      misses at tt (P13)
+                                                                                                                                      misses at every corner (P13)
 R23  high     chain deck at 31 s of one core per simulated us, about 600       cycle state in brs_seq, brs_clkgen timing only in 156  chain profiled at every corner: 10.2 to 10.8 s/us,
               time points a cycle; no whole-IP row fits in CI                  transistors of its own; xtrtol keeps trtol at 7        155 to 160 points a cycle; CI time in the README
 R24  high     every whole-IP operating point fails and falls back to a slow    every transient deck powers up from 0 V with uic and   the decks themselves; built
@@ -45,14 +47,15 @@ R26  high     bench lengths ended before their windows                         l
                                                                                the window's end printed                               figures out, so the row fails; built, in CI
 R27  high     a 70 us startup run cannot show a valid bitstream 50 us after    startup runs 90 us past the later rail's 90 % point    startup in both orders at every corner, in CI
               the later rail
-R28  high     with mod_offset and chain_high outside CI, 72 uV from the first  mod_offset and chain_high in CI where the CI time      mod_offset in signoff/bafrailsense.toml, at tt
-              integrator's switches and DAC passes every CI row                allows, the model's 60 mV transfer from block runs     only, since its row names no corners; chain_high a
-                                                                                                                                      make target, run at tt only; CI 68.3 minutes on a
-                                                                                                                                      clean clone
+R28  high     with mod_offset and chain_high outside CI, 72 uV from the first  mod_offset and chain_high in CI where the CI time      mod_offset in CI with 8 samples at every corner;
+              integrator's switches and DAC passes every CI row                allows, the model's 60 mV transfer from block runs     chain_high a make target, because with startup
+                                                                                                                                      integrating with gear CI leaves under 20 minutes of
+                                                                                                                                      margin; its results in the README
 R29  high     device evaluation alone fills 10 s per us at 887 transistors;    idle keeps brs_seq in d_cosim; the logic's current     idle in CI with d_cosim; the logic's own current
               an idle bench with brs_seq as kit cells costs 65 CPU-minutes     added from its gate-level netlist once synthesised     waits for the flow
-R30  high     front gain 8.93 at tt and 9.41 at ss_cold: plate-to-gate charge  front gain within 1.5 % of nominal at every corner     cal_step prints front_gain at every corner in CI:
-              sharing does not track over process and temperature                                                                     9.18, 9.32 and 9.08 against 9.18; no row yet
+R30  high     front gain 8.93 at tt and 9.41 at ss_cold: plate-to-gate charge  front gain within 1.5 % of nominal at every corner     front_gain, a project row on cal_step at every
+              sharing does not track over process and temperature                                                                     corner, in CI (9.0423 to 9.3177): 9.179, 9.317 and
+                                                                                                                                      9.080, met with 0.0007 to spare at ss_cold
 ==== ======== ================================================================ ====================================================== ===================================================
 
 The sink bench prints the substrate current of both 5 V devices. It is largest at ss_cold with a
@@ -93,9 +96,10 @@ P12  high     3.73 V drain to source on a series PMOS of the run NOR in        r
               brs_clkgen, rail first at tt, as the state latches turn: the     integration in the startup deck; gates of our own with 2.17 V at tt, up to 2.12 V at ss_cold and 2.23 V at
               trapezoidal rule at trtol 7 steps 0.83 ns over the edge and      junction areas in brs_sarm and brs_dac                 ff_hot, on stack nodes of gates with junction
               leaves the stack node at -1.92 V                                                                                        areas; open
-P13  high     mod_offset with mismatch: 28.4, 40.8, 14.9 and 26.1 uV at tt on  not resolved; the deck prints no figure that has not   mod_offset at every corner with 8 samples, in CI;
-              samples 4, 6, 7 and 8, and the figure of samples 2, 3 and 5      settled within 0.5 uV, and 16 periods do not settle    open
-              moves by 2.6 to 3.5 uV between one chop period and two           either
+P13  high     mod_offset with mismatch: 28.4, 40.8, 14.9 and 26.1 uV at tt on  cause: the threshold spread of the first integrator's  mod_offset at every corner with 8 samples, in CI;
+              samples 4, 6, 7 and 8, up to 19.6 uV at ss_cold and 53.6 uV at   top-plate switches, outside every chopper; three       open after three attempts
+              ff_hot, and figures that move by up to 7.5 uV between one chop   attempts chopping those branches were run and not kept
+              period and two                                                   (doc/notes/modulator_offset.rst)
 P14  medium   offset read as the time average of the buffer output gave 25 to  the deck reads the settled output 1 ns before each P1  offset at every corner with 8 samples, in CI
               45 uV at tt and ff_hot, against 0.1 to 6 uV in the settled       fall, where the front gain is defined, and prints the
               output: the average holds the handover spikes after P1 opens,    time average beside it
@@ -103,4 +107,13 @@ P14  medium   offset read as the time average of the buffer output gave 25 to  t
 P15  high     at ss_cold with the rail first the sequencer never raises FRAME  the deck's RST_N followed VDD and never reset brs_seq; startup at every corner in both orders, in CI:
               in 113 us, so no valid bitstream is shown                        it is now held low until 1 us after the later supply   valid in 20.50 to 21.00 us, met
                                                                                (doc/notes/sequencer_power_up_reset.rst)
+P16  high     chain_high at 60 mV: the integrators swing past 0.3 to 1.5 V at  larger Cint1, Cs2 and Cint2 (not kept); the first      chain_high at every corner, a make target; open
+              tt and ff_hot (first cut 0.385 to 1.564 V and 0.353 to 1.530 V   OTA's output chopper moved inside its Miller loop, so  after three attempts
+              at tt, 0.242 to 1.765 V and 0.138 to 1.837 V at ff_hot)          its outputs never swap (kept); neither brings the      (doc/notes/integrator_swing.rst)
+                                                                               swing within the rows
+P17  high     common-mode margin of the first OTA 54.5 degrees at ss with low  common-mode bypass capacitors 8 x 8 um                 make crossings, pm_ota at the six crossing corners:
+              passives, 125 C and 1.62 V: the sense resistors' parasitic                                                              57.9 degrees at worst
+              capacitance at MID
+P18  medium   first OTA gain-bandwidth 14.24 MHz at ff_hot against 15 MHz: its Miller capacitors 26 um and the chopper between the    pm_ota at every corner, in CI: 15.6 MHz at ff_hot,
+              weak-inversion input pair loses gm as 1/T                        stages                                                 15.5 MHz at worst over the crossings
 ==== ======== ================================================================ ====================================================== ===================================================

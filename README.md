@@ -104,7 +104,7 @@ column gives the worst over tt, ss_cold and ff_hot from `signoff run`, where a r
 | brs_sink | settling after SINK_EN | sink_step | 5.2 us to 0.05 % at both rails | 5.5 us at ss_cold |
 | brs_bias | V-to-I copy of the IREF pin voltage, start-up branch, VCM_IN, VCM_OUT | bias_startup | 10.0 uA outputs, 10.4 us from the start of a 10 us VDD and rail ramp | 11.0 us at ss_cold |
 | brs_fdda | gain-10 chopped FDDA, resistive-average CMFB | pm_buffer | 76.3 / 67.2 deg (dm / cm), gain 10.13, raw offset 0.285 mV (1 sigma, 8 samples), 14.7 nV/rtHz, 275 uA, 1.96 pF input | 74.9 / 67.0 deg, 18.5 nV/rtHz |
-| brs_ota | two-stage Miller OTA with CMFB, both integrators | pm_ota | 71.4 / 78.5 deg, 75.1 dB, 19.8 MHz, 109 uA; second integrator at 7 uA bias 80.9 / 80.4 deg | 64.7 / 64.6 deg, 14.1 MHz at ff_hot |
+| brs_ota | two-stage Miller OTA with CMFB and a chopper between its stages, both integrators | pm_ota | 66.4 / 76.5 deg, 75.1 dB, 21.4 MHz, 109 uA; second integrator at 7 uA bias, chopper held, 78.6 / 79.7 deg | 60.8 / 62.7 deg, 15.6 MHz at ff_hot |
 | brs_chop, brs_sw_mid, brs_sw_cs, brs_sw_hold | first-integrator chopper, low-threshold transmission gates, plate hold | switch | settling 10.1 ns over 0.4 to 1.4 V, hold 84 uA at 0.1 V | 13.0 ns at ss_cold |
 | brs_sarm, brs_dac | StrongARM with NOR latch, reference switches, gates of their own; brs_dff, flip-flop with loaded latch nodes for BIT and the chopper timing | sarm | 0.64 ns decision for 1 mV | 1.13 ns at ss_cold |
 | brs_clkgen | non-overlapping phases and delayed copies, handover window, state latches, selects, resets, rail plates, CHOP | clkgen, state lines 0.3 and 3 ns after CLK | 5.12 / 3.51 ns non-overlap, 5.82 ns break-before-make, plates move 10.4 ns after a reset opens, rail plates 0 ns in error over 3.86 us of phi1, 4 CHOP edges | 2.47 ns non-overlap, 3.72 ns break-before-make and a 6.51 ns reset guard at ff_hot |
@@ -118,10 +118,10 @@ samples a corner). The comparator's output stage pulls up through a pfet of L = 
 the likely cause, but this has not been examined. The whole-IP decks hold RST_N low until both
 supplies are up.
 
-One leaf row is open: the first OTA's gain-bandwidth is 14.1 MHz at ff_hot against 15 MHz.
-The brs_ota figures come from `signoff sim signoff/bafrailsense.toml pm_ota --corner
-tt,ss_cold,ff_hot` with the common-mode bypass capacitors at 8 x 8 um
-(doc/notes/ota_common_mode_sense.rst).
+The brs_ota figures come from `signoff sim signoff/bafrailsense.toml pm_ota --corner X` at each
+corner, with the common-mode bypass capacitors at 8 x 8 um (doc/notes/ota_common_mode_sense.rst),
+the Miller capacitors at 26 um and the first integrator's output chopper inside the OTA
+(doc/notes/ota_bandwidth.rst).
 
 The clkgen figures come from `signoff sim signoff/bafrailsense.toml clkgen --corner X --at
 state_ns=0.3,3` at tt, ss_cold and ff_hot (schematic). Both state delays agree within 0.1 ns.
