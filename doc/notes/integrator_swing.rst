@@ -97,3 +97,19 @@ differentially. At 60 mV, 0.83 of the modulator's range, the modulator deck alon
 from 0.360 to 1.524 V (Modulator bench above), so the chop edge is not the only cause. This was the third attempt at the swing rows. chain_high_y1_low,
 chain_high_y1_high, chain_high_y2_low and chain_high_y2_high remain open. The chopper was kept,
 because it also brings ota_gbw within its row at every corner and crossing.
+
+The same bench after brs_sarm and brs_dac took gates of their own and brs_clkgen its run-gate
+multiplexer (`signoff sim benches/long.toml chain_high --corner X`, schematic, whole IP) gave:
+
+==========  =================  ==================  ==================
+Corner      Mean error         y1 range            y2 range
+==========  =================  ==================  ==================
+tt          +0.375 %FS         0.265 to 1.639 V    0.127 to 1.736 V
+ss_cold     +1.5 %FS           0.419 to 1.438 V    0.579 to 1.218 V
+ff_hot      -1.875 %FS         0.194 to 1.845 V    0.106 to 1.865 V
+==========  =================  ==================  ==================
+
+Gates that changed only the comparator's and the DAC's internal nodes moved the swing at tt by up to
+0.13 V, so at 60 mV the extremes depend on the bit pattern that the loop happens to take, and the
+rows need the loop scaled for that input, not a smaller transient.
+

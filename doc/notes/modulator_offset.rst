@@ -206,3 +206,9 @@ A copy of the deck for sample 3 with attempt 2 and T-shaped reset switches on th
 integrator (the middle node held at VCM while MRST is low) gave 8.27 uV against 8.50 uV, so the
 leakage of the reset switches, which see the common-mode difference between y1 and the summing
 nodes, is not what set sample 3.
+
+With the first OTA's output chopper inside the OTA, and brs_sarm, brs_dac and brs_clkgen as they
+now stand, the deck gave at tt 5.18 to 23.7 uV on the four samples that print a figure, at ss_cold
+0.90 to 22.9 uV on all eight, and at ff_hot 16.4 and 42.2 uV on two, while the others moved by 0.54
+to 19.9 uV between one period and two (`signoff sim signoff/bafrailsense.toml mod_offset --corner X
+--samples 8`, schematic). The row misses at every corner.

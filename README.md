@@ -36,6 +36,13 @@ plain count of the last reading window. The host computes the load current as
 and uses READ and GAIN only while GAIN_VALID and READ_VALID are both high. The trace resistance,
 its drift, the buffer gain and the ADC reference cancel in the ratio.
 
+## Power-up
+
+brs_seq has no power-on reset. RST_N must stay low while VDD and the rail come up and for at least
+one CLK edge after both have reached their settings. A RST_N that rises with VDD leaves the
+sequencer's state unknown (doc/notes/sequencer_power_up_reset.rst). The benches release it 1 us
+after the later supply is up.
+
 ## Results
 
 Whole-IP figures, schematic transistors. Every bench below runs in `signoff run
@@ -85,12 +92,13 @@ FRAME, the pair and the chop phase) and sets up the next cycle on the rising CLK
 is timing only, 155 transistors of its own with junction areas and no kit cells, and takes the
 state into latches inside its handover window (doc/notes/clock_generator.rst).
 
-CI judges chain, cal_step, offset, startup, idle and mod_offset at the corners their rows name.
-The mod_offset row names no corners, so it runs its 8 samples at tt only. chain_high stays a make
-target in benches/long.toml. With CI measured at 68 minutes its three runs (about 70 CPU-minutes)
-would still leave more than 20 minutes of margin under the 120-minute limit, but it has only run at
-tt, so its rows at ss_cold and ff_hot are unknown. The rows that miss are listed in signoff/pending
-with their figures.
+CI judges chain, cal_step, offset, startup, idle and mod_offset at the corners their rows name,
+mod_offset with its 8 samples at tt, ss_cold and ff_hot. chain_high stays a make target in
+benches/long.toml. The startup deck now integrates with gear, which raised its six runs from about
+114 to about 180 CPU-minutes, and with mod_offset at every corner CI was estimated at about 93
+minutes without chain_high and about 101 minutes with it, so chain_high would leave under 20
+minutes of margin under the 120-minute limit. Its last results at every corner are under Results.
+The rows that miss are listed in signoff/pending with their figures.
 
 ## Leaf cells
 
