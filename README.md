@@ -190,7 +190,7 @@ their row.
 | pm_ota | ota_gain | >= 70 dB | 74.825 | 74.825 | **69.159** | 74.427 | 72.697 | 71.307 | 75.75 | missed at ff_hot_low_vdd |
 | pm_ota | ota_gbw | >= 15 MHz | 28.721 | 28.721 | 15.511 | 26.739 | 15.765 | 15.91 | 26.58 | met |
 | switch | switch_settle | <= 23.5 ns | 13.021 | 13.021 | 9.3945 | 10.603 | 10.816 | 11.238 | 10.638 | met |
-| sarm | sarm_decision | <= 20 ns | 1.0825 | 1.0825 | 0.6363 | 1.0825 | 0.8565 | 0.5457 | 0.4468 | met |
+| sarm | sarm_decision | <= 20 ns | 1.1279 | 1.1279 | 0.6602 | 1.1279 | 0.8987 | 0.5668 | 0.4679 | met |
 | sarm | sarm_correct | >= 1 flag | 1 | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | railok | railok_rise | 1.6 to 2.8 V | 1.9855 to 2.0158 | 1.9855 to 2.0158 | 1.98 to 2.0103 | 1.9855 to 2.013 | 1.9828 to 2.0158 | 2.42 to 2.453 | 2.42 to 2.4509 | met |
 | railok | railok_fall | 1.6 to 2.8 V | 1.7407 to 1.7683 | 1.7407 to 1.7683 | 1.7462 to 1.771 | 1.7407 to 1.7683 | 1.7407 to 1.7683 | 2.134 to 2.1615 | 2.1337 to 2.1619 | met |
@@ -198,13 +198,13 @@ their row.
 | railsw | railsw_powerup_p | >= 1 flag | 1 | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | railsw | railsw_powerup_n | <= 0 flag | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | railsw | railsw_stress | <= 1.98 V | 1.62 | 1.62 | 1.62 | 1.62 | 1.62 | 1.98 | 1.98 | met |
-| clkgen | clkgen_gap12 | >= 1 ns | 10.67 | 10.67 | 4.942 | 8.344 | 7.214 | 3.865 | 3.59 | met |
-| clkgen | clkgen_gap21 | >= 1 ns | 5.878 | 5.878 | 3.41 | 4.478 | 5.045 | 3.267 | 2.25 | met |
-| clkgen | clkgen_bbm | >= 1 ns | 11.514 | 11.514 | 6.33 | 9.052 | 9.129 | 5.038 | 3.97 | met |
+| clkgen | clkgen_gap12 | >= 1 ns | 10.67 | 10.67 | 4.941 | 8.344 | 7.214 | 3.865 | 3.59 | met |
+| clkgen | clkgen_gap21 | >= 1 ns | 5.878 | 5.878 | 3.41 | 4.484 | 5.045 | 3.267 | 2.25 | met |
+| clkgen | clkgen_bbm | >= 1 ns | 11.514 | 11.514 | 6.32 | 9.052 | 9.129 | 5.035 | 3.94 | met |
 | clkgen | clkgen_chop_follow | 4 edges | 4 | 4 | 4 | 4 | 4 | 4 | 4 | met |
 | clkgen | clkgen_plates | <= 0.1 ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| clkgen | clkgen_plates_seen | >= 3.5 us | 3.7931 | 3.7931 | 3.8598 | 3.8243 | 3.8111 | 3.8696 | 3.9034 | met |
-| clkgen | clkgen_rst_guard | >= 3 ns | 22.018 | 22.018 | 10.88 | 16.87 | 15.1 | 8.36 | 6.97 | met |
+| clkgen | clkgen_plates_seen | >= 3.5 us | 3.7931 | 3.7931 | 3.8598 | 3.8243 | 3.8105 | 3.8712 | 3.9039 | met |
+| clkgen | clkgen_rst_guard | >= 3 ns | 22.018 | 22.018 | 10.88 | 16.87 | 15.087 | 8.36 | 6.97 | met |
 | seq_smoke | seq_smoke_read | 24 counts | 24 | 24 | 24 | 24 | 24 | 24 | 24 | met |
 | seq_smoke | seq_smoke_gain | 4288 counts | 4288 | 4288 | 4288 | 4288 | 4288 | 4288 | 4288 | met |
 | seq_smoke | seq_smoke_rail_loss | <= 0 flags | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
@@ -225,8 +225,10 @@ The pm_ota rows come from `signoff sim benches/crossings.toml pm_ota --corner` w
 crossing corners, and ss_cold from the sign-off configuration, with the OTA as it now stands: the
 common-mode bypass capacitors at 8 x 8 um, which brought the common-mode margin at ss_low_rc_hot
 from 54.52 degrees above the bar (doc/notes/ota_common_mode_sense.rst), and the Miller capacitors
-at 26 um with the chopper inside the OTA (doc/notes/ota_bandwidth.rst). The other rows come from
-`make crossings` with the earlier OTA, which none of their benches holds.
+at 26 um with the chopper inside the OTA (doc/notes/ota_bandwidth.rst). The sarm and clkgen rows
+come from `signoff sim benches/crossings.toml sarm clkgen --corner` with the seven corners above,
+run after brs_sarm and brs_dac took gates of their own and brs_clkgen its run-gate multiplexer. The
+other rows come from `make crossings` with the earlier OTA, which none of their benches holds.
 
 ## Benches
 
@@ -254,10 +256,10 @@ stress pass of startup included.
 | cal_step (front end, gear, reltol 3e-4) | 87 us | 534 s | 537 s | 491 s | yes |
 | idle | 57 us | 301 s | | | yes, tt |
 | startup, each order, trapezoidal rule (1833a2e) | 113 us and the stress pass | 1043 to 1113 s | 367 to 647 s | 578 to 1468 s | yes |
-| startup, each order, gear (this commit, two runs at a time, load average 5 to 7) | 113 us and the stress pass | 1488 to 1557 s | 1403 to 1455 s | 2506 s with the rail first, of which the stress report took about 1230 s | yes |
+| startup, each order, gear (two to nine runs at a time) | 113 us and the stress pass | 1488 to 1557 s | 1403 to 1455 s | 2506 s with the rail first and 2983 s with VDD first, of which the stress report took about 1230 s | yes |
 | offset, each of 8 samples | 167.5 us | 859 to 1045 s | 815 to 953 s | 671 to 780 s | yes |
-| mod_offset, each of 8 samples | 55.5 us | 235 to 262 s | not timed | not timed | yes |
-| chain_high | 170 us | 1275 s, a separate run with four to seven others | not run | not run | no, make chain-high |
+| mod_offset, each of 8 samples | 55.5 us | 235 to 262 s (1833a2e); 242 to 1019 s beside the CI run of 4871e39 | 245 to 467 s | 319 to 374 s | yes, every corner |
+| chain_high | 170 us | 1241 s | 1224 s | 1440 s, each beside seven to eleven other runs | no, make chain-high |
 
 The whole of .ci/run on a clean clone of commit 1833a2e with an empty HOME, with the tcltest suites
 (82 tests), `signoff run` and its two planted faults, took 4095 s (68.3 minutes) on 8 cores with
@@ -345,7 +347,7 @@ brs_clkgen volts beyond the supplies (doc/notes/run_gate_stack_node.rst). With t
 running at every corner its runs take 1400 to 1560 s at tt and ss_cold, against 1043 to 1113 s
 at tt with the trapezoidal rule. A copy of the deck at tt with the rail first, run by hand to
 50 us with the stress pass, spent 336 s in the transient with 13888 accepted and 4741 rejected time
-points; the deck has not been through `make profile` with gear. At ff_hot VDD is 1.98 V, above the 1.9 V level at which the stress
+points. `make profile` of the gear deck at tt gave 12.54 s/us beside the CI run (profile table). At ff_hot VDD is 1.98 V, above the 1.9 V level at which the stress
 pass writes a waveform, so nearly every node pair is written and the report alone took more than
 18 minutes in each order.
 
@@ -360,6 +362,7 @@ pass writes a waveform, so nearly every node pair is written and the report alon
 | startup at tt, rail first | 40 to 50 us | 7.29 | 159.8 | 56.2 | 2136 | `make profile BENCH=startup FROM=40u TO=50u AT="tstop=1u rail_first=1"`, four to six other runs |
 | startup at ss_cold, rail first | 40 to 50 us | 3.98 | 95.5 | 27.6 | 1268 | the same with CORNER=ss_cold, beside the development run; FRAME never rises at this corner and order (see Results) |
 | startup at ff_hot, rail first | 40 to 50 us | 6.45 | 156.3 | 54.8 | 2062 | the same with CORNER=ff_hot, beside the development run |
+| startup at tt, VDD first, gear (the deck as it now stands) | 40 to 50 us | 12.54 | 278.9 | 114.7 | 3721 | `make profile BENCH=startup FROM=40u TO=50u AT=tstop=1u`, beside the clean-clone CI run of 4871e39 on all 8 cores |
 | cal_step at tt | 40 to 50 us | 9.27 | 433.7 | 174.6 | 4733 | `make profile BENCH=cal_step FROM=40u TO=50u AT=tstop=1u`, beside the development run |
 | cal_step at ss_cold | 40 to 50 us | 9.67 | 455.2 | 189.7 | 5202 | the same with CORNER=ss_cold |
 | cal_step at ff_hot | 40 to 50 us | 8.24 | 405.7 | 160.0 | 4345 | the same with CORNER=ff_hot |
