@@ -45,25 +45,27 @@ after the later supply is up.
 
 ## Results
 
-Whole-IP figures, schematic transistors. Every bench below runs in `signoff run
-signoff/bafrailsense.toml` at the corners its rows name, except chain_high. The decks power up from
-0 V with `uic` and KLU and run as long as their sequence (see Simulation cost). The figures come
-from the clean-clone CI run given under Benches, and the last column names the bench.
+Whole-IP figures, schematic transistors. Every bench below but chain_high runs in `signoff run
+signoff/bafrailsense.toml` at the corners its rows name. The decks power up from 0 V with `uic` and
+KLU and run as long as their sequence (see Simulation cost). The figures come from the clean-clone
+CI run of 4871e39 (given under Benches), the worst over corners and samples first, and the last
+column names the bench. chain_high comes from development runs of the same circuit.
 
 | Figure | Limit | Result | Bench |
 |---|---|---|---|
-| mean_20mv_tt, bitstream mean at 20 mV over 256 cycles from MRST | +-1.5 %FS | 163 of 256 at 20.000 mV, -0.625 %FS, met | chain, tt |
-| mean_20mv, the same at every corner | +-3 %FS | -0.625 %FS at ss_cold, -1.75 %FS at ff_hot, met | chain |
-| offset, input-referred at the buffer output, 16 chop periods, 8 mismatch samples a corner | 25 uV | 0.80 to 4.33 uV at tt, 0.26 to 3.60 uV at ss_cold, 0.15 to 5.68 uV at ff_hot, met | offset |
-| offset_stretch (printed, gates nothing) | 10 uV | 5.68 uV at worst, met | offset |
-| cal_step, calibration step referred to the input by the same run's front gain (project row) | +-2 % of 20 mA x Rsh(T) | +0.25 % at tt, +0.66 % at ss_cold, +0.26 % at ff_hot, met | cal_step |
-| front gain, sense input to the buffer output that phi1 leaves on Cs1 | 9.18 nominal | 9.18 at tt, 9.32 at ss_cold, 9.08 at ff_hot | cal_step, sink-off window |
+| mean_20mv_tt, bitstream mean at 20 mV over 256 cycles from MRST | +-1.5 %FS | 164 of 256, +0.5 %FS, met | chain, tt |
+| mean_20mv, the same at every corner | +-3 %FS | -0.625 %FS at ff_hot (worst), +0.5 %FS at ss_cold, met | chain |
+| offset, input-referred at the buffer output, 16 chop periods, 8 mismatch samples a corner | 25 uV | 6.92 uV at worst (ff_hot sample 5); 0.24 to 4.06 uV at tt, 0.27 to 3.65 uV at ss_cold, 0.04 to 6.92 uV at ff_hot, met | offset |
+| offset_stretch (printed, gates nothing) | 10 uV | 6.92 uV at worst, met | offset |
+| cal_step, calibration step referred to the input by the same run's front gain (project row) | +-2 % of 20 mA x Rsh(T) | -0.36 % at ss_cold (worst), +0.32 % at tt, +0.10 % at ff_hot, met | cal_step |
+| front_gain, sense input to the buffer output that phi1 leaves on Cs1 (project row) | 9.18 +-1.5 %, 9.0423 to 9.3177 | 9.317 at ss_cold (worst, 0.0007 inside), 9.179 at tt, 9.080 at ff_hot, met | cal_step, sink-off window |
 | idle_core, typical VDD current with the sink off | 800 uA | 560.3 uA, met | idle, tt, the two chop periods from MRST |
-| idle_rail, typical rail current with the sink off | 50 uA | 10.23 uA, met | idle, tt |
-| startup_valid, from the later rail to a valid bitstream | 50 us | 21.00 us (rail first) and 20.50 us (VDD first) at tt, 21.00 and 20.51 us at ss_cold, 21.00 and 20.50 us at ff_hot, met | startup, both orders, `signoff sim` of each corner and order (gear, RST_N released 1 us after the later supply) |
-| startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 2.17 V at tt in both orders, on stack nodes of the rail plate drivers of brs_clkgen; 2.08 V (rail first) and 2.12 V (VDD first) at ss_cold, on P1_p2 of brs_clkgen and the PMOS stack node of the comparator latch; 2.23 V at ff_hot in both orders, on the rail plate drivers of brs_clkgen, not met | the same runs |
-| mod_offset, modulator input offset at the sense input, 2 chop periods, 8 mismatch samples at tt (project row) | 5 uV | at tt 0.63 to 40.8 uV over the five samples that print a figure, three withheld as unsettled, not met | mod_offset |
-| chain_high at 60 mV (project row, make target) | +-3 %FS, integrators 0.3 to 1.5 V | -0.75 %FS at tt, first integrator to 1.564 V and second to 1.530 V, swing rows not met; not run at ss_cold or ff_hot | `signoff sim benches/long.toml chain_high --corner tt`, development run |
+| idle_rail, typical rail current with the sink off | 50 uA | 10.13 uA, met | idle, tt |
+| startup_valid, from the later rail to a valid bitstream | 50 us | 21.00 us at worst (rail first at every corner), 20.50 us with VDD first, met | startup, both orders |
+| startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 2.24 V at ff_hot with the rail first (worst) and 2.23 V with VDD first, on series NMOS of the rail plate drivers of brs_clkgen (xm144, xm156); 2.19 and 2.20 V at ss_cold on the comparator latch (xm13); 2.17 and 2.20 V at tt, not met | startup, both orders |
+| mod_offset, modulator input offset at the sense input, 2 chop periods, 8 mismatch samples a corner (project row) | 5 uV | 42.2 uV at ff_hot (worst); 5.18 to 23.7 uV at tt and 16.4 to 42.2 uV at ff_hot where a figure is printed, 0.90 to 22.9 uV at ss_cold; 4 samples at tt and 6 at ff_hot print no figure, unsettled by 0.54 to 19.9 uV, not met | mod_offset |
+| chain_high at 60 mV (project row, make target) | +-3 %FS | -1.875 %FS at ff_hot (worst), +0.375 %FS at tt, +1.5 %FS at ss_cold, met | `signoff sim benches/long.toml chain_high --corner X`, development runs |
+| chain_high integrator swing (project rows, make target) | 0.3 to 1.5 V | y1 0.194 to 1.845 V and y2 0.106 to 1.865 V at ff_hot (worst), y1 0.265 to 1.639 V and y2 0.127 to 1.736 V at tt, not met; ss_cold within (y1 0.419 to 1.438 V, y2 0.579 to 1.218 V) | the same runs |
 
 The offset deck reads the settled buffer output 1 ns before each P1 fall, where the nominal front
 gain is defined, and prints the time average of the buffer output beside it as vos_avg_uv. The time
@@ -97,7 +99,7 @@ mod_offset with its 8 samples at tt, ss_cold and ff_hot. chain_high stays a make
 benches/long.toml. The startup deck now integrates with gear, which raised its six runs from about
 114 to about 180 CPU-minutes, and with mod_offset at every corner CI was estimated at about 93
 minutes without chain_high and about 101 minutes with it, so chain_high would leave under 20
-minutes of margin under the 120-minute limit. Its last results at every corner are under Results.
+minutes of margin under the 120-minute limit. The clean-clone CI run without it took 86.4 minutes. Its last results at every corner are under Results.
 The rows that miss are listed in signoff/pending with their figures.
 
 ## Leaf cells
@@ -261,13 +263,13 @@ stress pass of startup included.
 | mod_offset, each of 8 samples | 55.5 us | 235 to 262 s (1833a2e); 242 to 1019 s beside the CI run of 4871e39 | 245 to 467 s | 319 to 374 s | yes, every corner |
 | chain_high | 170 us | 1241 s | 1224 s | 1440 s, each beside seven to eleven other runs | no, make chain-high |
 
-The whole of .ci/run on a clean clone of commit 1833a2e with an empty HOME, with the tcltest suites
-(82 tests), `signoff run` and its two planted faults, took 4095 s (68.3 minutes) on 8 cores with
-nothing else running, and ended with SIGNOFF OPEN, every failure listed in signoff/pending. The 24
-offset runs and the 6 startup runs set most of it. The whole-IP figures matched the development run
-to the last printed digit, and the offset figures are those of this run. A second clean-clone run,
-of 8ce2148 (one unused save fewer in cal_step, and documents), took 4367 s (72.8 minutes) and gave
-the same figures and verdict.
+The whole of .ci/run on a clean clone of commit 4871e39 with an empty HOME, with the tcltest suites
+(82 tests), `signoff run` and its two planted faults, took 5184 s (86.4 minutes) on 8 cores and
+ended with SIGNOFF OPEN, every failure listed in signoff/pending. For the first 30 minutes it shared
+the cores with up to eight development runs. It holds mod_offset at every corner and startup with
+gear; the two ff_hot startup runs, which started 48 minutes in and took about 35 minutes each, set
+its end. The clean-clone run of 8ce2148, with mod_offset at tt only and startup on the trapezoidal
+rule, took 4367 s (72.8 minutes).
 
 ## Simulation cost
 
