@@ -22,8 +22,8 @@ xsg1n t1n g1n P2 VDD VSS brs_sw_cs
 
 * first integrator, chopped ota
 * cint1 1.94 pF (cs1 / cint1 = 0.461) keeps y1 within 0.36 to 1.52 V at 60 mV in the modulator
-* deck; in the whole ip the output chopper's turn at each chop edge takes y1 to 1.56 V (note
-* "Integrator swing at 60 mV")
+* deck; the output chopper sits inside the ota, between its stages, so y1 never swaps at a chop
+* edge, but at 60 mV the whole ip still takes y1 past 0.3 to 1.5 V (note "Integrator swing at 60 mV")
 xci1p g1p y1p sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
 xci1n g1n y1n sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
 xchi g1n g1p a1p a1n chi chib VDD VSS brs_chop
@@ -66,6 +66,7 @@ xsg2p t2p g2p P2 VDD VSS brs_sw_cs
 xsg2n t2n g2n P2 VDD VSS brs_sw_cs
 xci2p g2p y2p sky130_fd_pr__cap_mim_m3_1 W=29.8 L=29.8 MF=1
 xci2n g2n y2n sky130_fd_pr__cap_mim_m3_1 W=29.8 L=29.8 MF=1
+* second ota unchopped, its chopper held straight
 xota2 g2n g2p y2p y2n m2 m2 VCM IBN2 VDD VSS VDD VSS brs_ota
 xsr2p g2p y2p MRST VDD VSS brs_sw_cs
 xsr2n g2n y2n MRST VDD VSS brs_sw_cs

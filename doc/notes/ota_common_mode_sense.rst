@@ -24,5 +24,6 @@ half a degree of differential margin.
 At the project corners the first OTA now gives 71.4 / 78.5 degrees (differential / common mode) and
 19.8 MHz at tt, 72.5 / 86.6 degrees and 27.0 MHz at ss_cold, and 64.7 / 64.6 degrees and 14.1 MHz at
 ff_hot, and the second integrator's OTA 71.5 / 71.4 degrees at worst, at ff_hot (`signoff sim
-signoff/bafrailsense.toml pm_ota --corner tt,ss_cold,ff_hot`, schematic). The whole-IP benches have
-not been run with the larger capacitors.
+signoff/bafrailsense.toml pm_ota --corner tt,ss_cold,ff_hot`, schematic), before the Miller
+capacitors and the chopper changed (OTA bandwidth at 125 C). The whole-IP figures in the README come
+from the clean-clone CI run of 4871e39, which holds both changes.
