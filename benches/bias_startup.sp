@@ -3,17 +3,21 @@ bias start-up with the supply ramp
 .param tramp = 10u
 .options klu
 
-* vdd, the rail and the reference current ramp together
+* vdd, the rail, the reference current and the ADC reference ramp together
 vdd vdd_s 0 pwl(0 0 {t0} 0 {t0 + tramp} {vdd})
 rdd vdd_s vdd 1
 iref vdd iref pwl(0 0 {t0} 0 {t0 + tramp} 10u)
 rref vdd iref 100meg
+vrefp refp_s 0 pwl(0 0 {t0} 0 {t0 + tramp} 1.40)
+rrefp refp_s vrefp 10
+vrefn refn_s 0 pwl(0 0 {t0} 0 {t0 + tramp} 0.40)
+rrefn refn_s vrefn 10
 vrail rail_s 0 pwl(0 0 {t0} 0 {t0 + tramp} {vrail})
 rrail rail_s vrail 0.05
 vsnk vrail isnk 0
 ven sink_en 0 0
 
-xb iref ib_fdda ib_ota1 ib_ota2 ib_sink vcm_in vcm_out vdd 0 brs_bias
+xb iref ib_fdda ib_ota1 ib_ota2 ib_sink vcm_in vcm_out vrefp vrefn vdd 0 brs_bias
 xs isnk iref ib_sink sink_en vrail vdd 0 brs_sink
 
 * amplifier bias diodes, each behind an ammeter

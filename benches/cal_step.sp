@@ -29,10 +29,14 @@ rsn load sns_n 20m
 bload load_l 0 i = {vsense} / (10m * (1 + 3.9e-3 * (temper - 25))) * min(max(v(rail_s) / {vrail}, 0), 1)
 btemp bench_temp 0 v = temper
 
-* reference current, bias and sink
+* reference current, ADC reference, bias and sink
 iref vdd iref pwl(0 0 {tramp} 10u)
 rref vdd iref 100meg
-xbias iref ib_fdda ib_ota1 ib_ota2 ib_sink vcm_in vcm_out vdd 0 brs_bias
+vrefp refp_s 0 pwl(0 0 {tramp} 1.40)
+rrefp refp_s vrefp 10
+vrefn refn_s 0 pwl(0 0 {tramp} 0.40)
+rrefn refn_s vrefn 10
+xbias iref ib_fdda ib_ota1 ib_ota2 ib_sink vcm_in vcm_out vrefp vrefn vdd 0 brs_bias
 xsink load iref ib_sink sink_en vrail vdd 0 brs_sink
 xdiode_ota1 ib_ota1 ib_ota1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_ota2 ib_ota2 ib_ota2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -3,7 +3,7 @@ brs_modulator input offset over whole chop periods, referred to the sense input
 .param n_periods = 2
 .csparam n_periods = {n_periods}
 
-.include $ROOT/build/rtl/seq_path_w8.spice
+.include $ROOT/build/rtl/seq_path_w8_short.spice
 .include $ROOT/spice/brs_seq_cosim.spice
 
 * supply ramped from 0 V through its source resistance
@@ -81,9 +81,9 @@ cbit bit 0 20f
 * Gear integration, as in the offset deck: the trapezoidal rule rings on switch edges that it
 * crosses in one step, and the charge left on floating nodes then changes from cycle to cycle
 .option method=gear
-* power-up, the 32-cycle hold, the wait for the first FRAME and the two-period guard end near
-* 38.5 us, and the window's chop periods 8 us each after that
-.param tstop = {39.5u + n_periods * 8u}
+* power-up, the 4-cycle hold of the short-hold build, the wait for the first FRAME and the
+* one-period guard end near 16.5 us, and the window's chop periods 8 us each after that
+.param tstop = {17.5u + n_periods * 8u}
 .tran 0.5n {tstop} 0 20n uic
 
 .control

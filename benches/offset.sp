@@ -1,6 +1,6 @@
 front-end offset at the buffer output over 16 chop periods
 
-.include $ROOT/build/rtl/seq_path_w8.spice
+.include $ROOT/build/rtl/seq_path_w8_short.spice
 .include $ROOT/spice/brs_seq_cosim.spice
 .include $ROOT/spice/brs_core.sp
 .include $ROOT/benches/nominal.spice
@@ -25,10 +25,14 @@ rsense_n load sns_n 20m
 cdec_load load load_esr 10u
 resr_load load_esr 0 5m
 
-* reference current and bias
+* reference current, ADC reference and bias
 iref vdd iref pwl(0 0 2u 10u)
 rref vdd iref 100meg
-xbias iref ib_fdda ib_ota1 ib_ota2 ib_sink vcm_in vcm_out vdd 0 brs_bias
+vrefp refp_s 0 pwl(0 0 2u 1.40)
+rrefp refp_s vrefp 10
+vrefn refn_s 0 pwl(0 0 2u 0.40)
+rrefn refn_s vrefn 10
+xbias iref ib_fdda ib_ota1 ib_ota2 ib_sink vcm_in vcm_out vrefp vrefn vdd 0 brs_bias
 xsink load iref ib_sink sink_en rail vdd 0 brs_sink
 vsink_en sink_en_src 0 0
 rsink_en sink_en_src sink_en 1k
@@ -96,9 +100,9 @@ cload_rail_ok rail_ok 0 20f
 * of about 1 ns and rings, and the charge left on the floating top plates then changes by hundreds
 * of uV from cycle to cycle (doc/notes/offset_sampling.rst)
 .option method=gear
-* power-up, the 32-cycle hold, the wait for the first FRAME and the two-period guard end near
-* 38.5 us, and the 16 chop periods of the window end 128 us later
-.param tstop = 167.5u
+* power-up, the 4-cycle hold of the short-hold build, the wait for the first FRAME and the
+* one-period guard end near 16.5 us, and the 16 chop periods of the window end 128 us later
+.param tstop = 145.5u
 .tran 0.5n {tstop} 0 20n uic
 
 .control

@@ -27,10 +27,14 @@ cdec_load load load_esr 10u
 resr_load load_esr 0 5m
 bload load 0 i = {vsense} / (10m * (1 + 3.9e-3 * (temper - 25)))
 
-* reference current and bias
+* reference current, ADC reference and bias
 iref vdd iref pwl(0 0 2u 10u)
 rref vdd iref 100meg
-xbias iref ib_fdda ib_ota1 ib_ota2 ib_sink vcm_in vcm_out vdd 0 brs_bias
+vrefp refp_s 0 pwl(0 0 2u 1.40)
+rrefp refp_s vrefp 10
+vrefn refn_s 0 pwl(0 0 2u 0.40)
+rrefn refn_s vrefn 10
+xbias iref ib_fdda ib_ota1 ib_ota2 ib_sink vcm_in vcm_out vrefp vrefn vdd 0 brs_bias
 xsink load iref ib_sink sink_en rail vdd 0 brs_sink
 vsink_en sink_en_src 0 0
 rsink_en sink_en_src sink_en 1k

@@ -9,13 +9,17 @@ rsh vrail load 10m tc1=3.9e-3
 lsh load isnk_l 0.5n
 visnk isnk_l isnk 0
 
-* reference current and enable
+* reference current, ADC reference and enable
 iref vdd iref 10u
 rref vdd iref 100meg
+vrefp refp_s 0 1.40
+rrefp refp_s vrefp 10
+vrefn refn_s 0 0.40
+rrefn refn_s vrefn 10
 ven en_s 0 {vdd}
 ren en_s sink_en 100
 
-xb iref ib_fdda ib_ota1 ib_ota2 ib_sink vcm_in vcm_out vdd 0 brs_bias
+xb iref ib_fdda ib_ota1 ib_ota2 ib_sink vcm_in vcm_out vrefp vrefn vdd 0 brs_bias
 xs isnk iref ib_sink sink_en vrail vdd 0 brs_sink
 
 * the other bias outputs land in their amplifiers' diodes

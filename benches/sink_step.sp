@@ -15,15 +15,20 @@ rsh vrail load 10m tc1=3.9e-3
 lsh load isnk_l 0.5n
 visnk isnk_l isnk 0
 
+* reference current and ADC reference
 iref vdd iref pwl(0 0 {tramp} 10u)
 rref vdd iref 100meg
+vrefp refp_s 0 pwl(0 0 {tramp} 1.40)
+rrefp refp_s vrefp 10
+vrefn refn_s 0 pwl(0 0 {tramp} 0.40)
+rrefn refn_s vrefn 10
 
 * enable from a kit buffer with 2 ns edges, once the bias has started
 ven en_s 0 pwl(0 0 {tstep} 0 {tstep + 2n} {vdd})
 ren en_s en_in 100
 xdrv en_in 0 0 vdd vdd sink_en sky130_fd_sc_hd__buf_2
 
-xb iref ib_fdda ib_ota1 ib_ota2 ib_sink vcm_in vcm_out vdd 0 brs_bias
+xb iref ib_fdda ib_ota1 ib_ota2 ib_sink vcm_in vcm_out vrefp vrefn vdd 0 brs_bias
 xs isnk iref ib_sink sink_en vrail vdd 0 brs_sink
 xl1 ib_fdda ib_fdda 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4
 xl2 ib_ota1 ib_ota1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4

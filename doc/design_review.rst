@@ -54,8 +54,8 @@ R28  high     with mod_offset and chain_high outside CI, 72 uV from the first  m
 R29  high     device evaluation alone fills 10 s per us at 887 transistors;    idle keeps brs_seq in d_cosim; the logic's current     idle in CI with d_cosim; the logic's own current
               an idle bench with brs_seq as kit cells costs 65 CPU-minutes     added from its gate-level netlist once synthesised     waits for the flow
 R30  high     front gain 8.93 at tt and 9.41 at ss_cold: plate-to-gate charge  front gain within 1.5 % of nominal at every corner     front_gain, a project row on cal_step at every
-              sharing does not track over process and temperature                                                                     corner, in CI (9.0423 to 9.3177): 9.179, 9.317 and
-                                                                                                                                      9.080, met with 0.0007 to spare at ss_cold
+              sharing does not track over process and temperature                                                                     corner, in CI (9.0423 to 9.3177): 9.179, 9.230 and
+                                                                                                                                      9.122, met (clean-clone CI run of 5463480)
 ==== ======== ================================================================ ====================================================== ===================================================
 
 The sink bench prints the substrate current of both 5 V devices. It is largest at ss_cold with a
@@ -116,4 +116,13 @@ P17  high     common-mode margin of the first OTA 54.5 degrees at ss with low  c
               capacitance at MID
 P18  medium   first OTA gain-bandwidth 14.24 MHz at ff_hot against 15 MHz: its Miller capacitors 26 um and the chopper between the    pm_ota at every corner, in CI: 15.6 MHz at ff_hot,
               weak-inversion input pair loses gm as 1/T                        stages                                                 15.5 MHz at worst over the crossings
+P19  high     buffer common-mode margin 26.0 deg at ss_cold: the starved       VCM_OUT divider moved from VDD and VSS onto VREFP and  pm_buffer, both phases and CHOP states, in CI: 61.8
+              feedback tail couples into IBN at the 0.81 V common mode         VREFN (0.90 V at every supply); OTA output sinks at    deg at ss_cold, 58.9 deg over the crossings; pm_ota
+                                                                               L = 8 um keep ota_gain at 1.62 V                       70.36 dB at ff_hot_low_vdd
+                                                                               (doc/notes/buffer_common_mode.rst)
+P20  low      README named no ADC reference, which every %FS figure assumes,   README gives 1.40 and 0.40 V, rising with or after VDD none, documents only
+              nor its power-up order: VREFP ahead of VDD feeds VDD through the
+              DAC wells
+P21  high     first OTA 50.4 degrees at ss_cold in phi1, Cint1 alone closing   nulling resistor L = 25 um, Miller capacitors 28 um,   pm_ota, both phases, every corner, in CI:
+              its loop                                                         sinks 4.5 units                                        67.5 degrees at worst
 ==== ======== ================================================================ ====================================================== ===================================================

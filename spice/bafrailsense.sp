@@ -17,7 +17,7 @@ xclk CLK next_rsta next_rstb next_chop p1 p1d p2 p2d sela selb rsta rstb ap_p ap
 + bn_p bn_n chop chopb VDD VSS brs_clkgen
 
 * biases and reference sink
-xbias IREF ib_fdda ib_ota1 ib_ota2 ib_sink vcm_in vcm_out VDD VSS brs_bias
+xbias IREF ib_fdda ib_ota1 ib_ota2 ib_sink vcm_in vcm_out VREFP VREFN VDD VSS brs_bias
 xsink ISNK IREF ib_sink sink_en VRAIL VDD VSS brs_sink
 
 * sequencer, cycle state included

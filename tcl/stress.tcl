@@ -412,6 +412,40 @@ proc stress::line_at {times values j t} {
     return [list [expr {$v0 - $slope * $t0}] $slope]
 }
 
+# an upper bound of the sustained level in one pass: every window of the run holds a whole bin
+# of half its length, and a bin's minimum is at most the lowest point inside it, or at most the
+# higher end of a segment that spans the bin
+proc stress::bound {times values window} {
+    set first [lindex $times 0]
+    if {[lindex $times end] - $first < $window} {
+        error "data span [expr {[lindex $times end] - $first}] s, shorter than the $window s window"
+    }
+    set half [expr {0.5 * $window}]
+    set best 0.0
+    set bin -1
+    set low inf
+    set previous_t ""
+    foreach t $times v $values {
+        set v [expr {abs($v)}]
+        if {$previous_t ne "" && $t - $previous_t >= $half} {
+            set best [expr {max($best, $previous_v, $v)}]
+        }
+        set index [expr {int(($t - $first) / $half)}]
+        if {$index != $bin} {
+            if {$low != inf} {
+                set best [expr {max($best, $low)}]
+            }
+            set bin $index
+            set low $v
+        } else {
+            set low [expr {min($low, $v)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return [expr {max($best, $low)}]
+}
+
 # largest level that |d| holds for a whole window: the maximum over t of the minimum over
 # [t, t + window], linear between points
 proc stress::sustained {times values window} {
@@ -500,6 +534,24 @@ proc stress::sustained {times values window} {
     return $best
 }
 
+# the waveform of one screened pair, checked against its peak
+proc stress::wave {files index peak} {
+    set wave [stress::wave_file $files $index]
+    set data [wrdata::load $wave]
+    if {[dict get $data pairs] != 1} {
+        error "$wave: [dict get $data pairs] vectors where one is expected"
+    }
+    lassign [wrdata::vector $data 1] times values
+    set largest 0.0
+    foreach v $values {
+        set largest [expr {max($largest, abs($v))}]
+    }
+    if {abs($largest - $peak) > 1e-3 + 1e-4 * $peak} {
+        error "$wave: peaks at $largest V where the peaks file gives $peak V"
+    }
+    return [list $times $values]
+}
+
 proc stress::report {fragment window} {
     variable terminal_pairs
     set files [stress::files $fragment]
@@ -511,6 +563,7 @@ proc stress::report {fragment window} {
     # figures of each pair; a pair that peaks below the screening level has no waveform, and
     # its peak stands for its sustained value, which can only be lower
     set figures [dict create]
+    set bounds {}
     dict for {key index} $pairs {
         if {![dict exists $peaks $index]} {
             error "[dict get $files peaks]: no figures for pair $index ([join $key { and }])"
@@ -518,24 +571,29 @@ proc stress::report {fragment window} {
         lassign [dict get $peaks $index] peak time
         set sustained $peak
         if {$peak > $screen} {
-            set wave [stress::wave_file $files $index]
-            set data [wrdata::load $wave]
-            if {[dict get $data pairs] != 1} {
-                error "$wave: [dict get $data pairs] vectors where one is expected"
+            lassign [stress::wave $files $index $peak] times values
+            if {[catch {stress::bound $times $values $window} sustained]} {
+                error "[stress::wave_file $files $index]: $sustained"
             }
-            lassign [wrdata::vector $data 1] times values
-            set largest 0.0
-            foreach v $values {
-                set largest [expr {max($largest, abs($v))}]
-            }
-            if {abs($largest - $peak) > 1e-3 + 1e-4 * $peak} {
-                error "$wave: peaks at $largest V where the peaks file gives $peak V"
-            }
-            if {[catch {stress::sustained $times $values $window} sustained]} {
-                error "$wave: $sustained"
-            }
+            lappend bounds [list $index $sustained]
         }
         dict set figures $index [list $peak $time $sustained]
+    }
+
+    # exact figures from the highest bound down, until no bound left can reach the best; the
+    # pairs left carry their bounds, which are lower than the figure reported
+    set best -1.0
+    foreach entry [lsort -real -decreasing -index 1 $bounds] {
+        lassign $entry index bound
+        if {$bound < $best} {
+            break
+        }
+        lassign [stress::wave $files $index [lindex [dict get $figures $index] 0]] times values
+        if {[catch {stress::sustained $times $values $window} sustained]} {
+            error "[stress::wave_file $files $index]: $sustained"
+        }
+        dict set figures $index [lreplace [dict get $figures $index] 2 2 $sustained]
+        set best [expr {max($best, $sustained)}]
     }
 
     # worst over devices and terminal pairs, the first in netlist order on a tie

@@ -14,6 +14,8 @@ proc wrdata::slurp {path} {
 proc wrdata::load {path} {
     set text [wrdata::slurp $path]
 
+    # one search of the whole text for a simulator's nan or inf, which string is double accepts
+    set bad [regexp -nocase {nan|inf} $text]
     set width -1
     set number 0
     set rows {}
@@ -26,7 +28,7 @@ proc wrdata::load {path} {
             error "$path:$number: unparsable line"
         }
         foreach field $line {
-            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
+            if {![string is double -strict $field] || ($bad && [regexp -nocase {nan|inf} $field])} {
                 error "$path:$number: unparsable line"
             }
         }

@@ -240,5 +240,45 @@ test stress-5.1 {ngspice runs the fragment and the report reads it} -constraints
         [lsort [glob -tails -directory $scratch e2e.pair*.txt]]
 } -result {1 xdut.xinner.xp g-s 1 xdut.xinner.xn d-s 1 {e2e.pair2.txt e2e.pair6.txt}}
 
+# the one-pass bound that orders the exact figures
+
+source [file join $root tcl stress.tcl]
+
+proc ramp_points {corners step} {
+    set times {}
+    set values {}
+    foreach {t0 v0} [lrange $corners 0 end-2] {t1 v1} [lrange $corners 2 end] {
+        for {set t $t0} {$t < $t1 - 1e-15} {set t [expr {$t + $step}]} {
+            lappend times $t
+            lappend values [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+    lappend times [lindex $corners end-1]
+    lappend values [lindex $corners end]
+    return [list $times $values]
+}
+
+test stress-6.1 {a flat level bounds at itself, of either sign} -body {
+    lassign [ramp_points {0 2.0 10e-9 2.0} 0.1e-9] times values
+    set positive [stress::bound $times $values 1e-9]
+    lassign [ramp_points {0 -2.0 10e-9 -2.0} 0.1e-9] times values
+    list [near $positive 2.0 1e-9] [near [stress::bound $times $values 1e-9] 2.0 1e-9]
+} -result {1 1}
+
+test stress-6.2 {a sampled triangle bounds between its sustained level and its peak} -body {
+    lassign [ramp_points {0 0.0 2e-9 3.0 6e-9 0.0} 0.1e-9] times values
+    set bound [stress::bound $times $values 1e-9]
+    set sustained [stress::sustained $times $values 1e-9]
+    list [near $sustained 2.5 1e-6] [expr {$bound >= $sustained && $bound <= 2.75}]
+} -result {1 1}
+
+test stress-6.3 {segments longer than half the window bound by their ends} -body {
+    stress::bound {0 2e-9 6e-9} {0.0 3.0 0.0} 1e-9
+} -result 3.0
+
+test stress-6.4 {a span shorter than the window fails} -body {
+    catch {stress::bound {0 0.5e-9} {2.0 2.0} 1e-9}
+} -result 1
+
 file delete -force $scratch
 cleanupTests

@@ -11,8 +11,10 @@ C {devices/opin.sym} -400 -340 0 0 {name=p4 lab=IB_OTA2}
 C {devices/opin.sym} -400 -320 0 0 {name=p5 lab=IB_SINK}
 C {devices/opin.sym} -400 -300 0 0 {name=p6 lab=VCM_IN}
 C {devices/opin.sym} -400 -280 0 0 {name=p7 lab=VCM_OUT}
-C {devices/iopin.sym} -400 -260 0 0 {name=p8 lab=VDD}
-C {devices/iopin.sym} -400 -240 0 0 {name=p9 lab=VSS}
+C {devices/ipin.sym} -400 -260 0 0 {name=p10 lab=VREFP}
+C {devices/ipin.sym} -400 -240 0 0 {name=p11 lab=VREFN}
+C {devices/iopin.sym} -400 -220 0 0 {name=p8 lab=VDD}
+C {devices/iopin.sym} -400 -200 0 0 {name=p9 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RB0 W=5.73 L=89 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=RB1}
@@ -244,10 +246,10 @@ C {devices/lab_pin.sym} 260 1170 0 0 {name=l160 sig_type=std_logic lab=DI19}
 C {devices/lab_pin.sym} 260 1230 0 0 {name=l161 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 1200 0 0 {name=l162 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 520 1200 0 0 {name=RDO0 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 520 1170 0 0 {name=l163 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 520 1170 0 0 {name=l163 sig_type=std_logic lab=VREFP}
 C {devices/lab_pin.sym} 520 1230 0 0 {name=l164 sig_type=std_logic lab=DO1}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l165 sig_type=std_logic lab=VSS}
-T {vcm_out at vdd/2, about 4 uA} 550 1245 0 0 0.2 0.2 {}
+T {vcm_out midway between vrefp and vrefn, about 2 uA} 550 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 780 1200 0 0 {name=RDO1 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 780 1170 0 0 {name=l166 sig_type=std_logic lab=DO1}
 C {devices/lab_pin.sym} 780 1230 0 0 {name=l167 sig_type=std_logic lab=DO2}
@@ -322,7 +324,7 @@ C {devices/lab_pin.sym} 1040 1630 0 0 {name=l218 sig_type=std_logic lab=DO19}
 C {devices/lab_pin.sym} 1020 1600 0 0 {name=l219 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1300 1600 0 0 {name=RDO19 W=0.35 L=25 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1570 0 0 {name=l220 sig_type=std_logic lab=DO19}
-C {devices/lab_pin.sym} 1300 1630 0 0 {name=l221 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 1630 0 0 {name=l221 sig_type=std_logic lab=VREFN}
 C {devices/lab_pin.sym} 1280 1600 0 0 {name=l222 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1600 0 0 {name=CDI W=100 L=100 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 1570 0 0 {name=l223 sig_type=std_logic lab=VCM_IN}

@@ -28,18 +28,18 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=IBN}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
 T {tail, 2 units} 340 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=4 W=28 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=8 W=68 nf=34 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l9 lab=OUTP}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=IBN}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l12 lab=VSS}
-T {output sink, 3.5 units, long for gain} 640 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=4 W=28 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
+T {output sink, 4.5 units, more gm2 for the phi1 margin, long for gain at a 1.62 V supply} 640 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=8 W=68 nf=34 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 lab=OUTN}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=IBN}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=VSS}
-T {output sink, 3.5 units, long for gain} 940 45 0 0 0.2 0.2 {}
+T {output sink, 4.5 units, more gm2 for the phi1 margin, long for gain at a 1.62 V supply} 940 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5 L=4 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l17 lab=CTAIL}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=IBN}
@@ -75,31 +75,31 @@ C {devices/lab_pin.sym} 320 330 0 1 {name=l37 lab=OUTP}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l38 lab=GN}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l40 lab=VDD}
-T {load current density at 3.5x the current} 340 345 0 0 0.2 0.2 {}
+T {4.5 units at 1.3x the load density, gate kept small for the nulling pole} 340 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=M11 L=2 W=56 nf=28 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l41 lab=OUTN}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l42 lab=GP}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l44 lab=VDD}
-T {load current density at 3.5x the current} 640 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=R1 W=1 L=32 model=res_high_po spiceprefix=X mult=1}
+T {4.5 units at 1.3x the load density, gate kept small for the nulling pole} 640 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=R1 W=1 L=25 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 270 0 0 {name=l45 lab=GN}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l46 lab=ZP}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l47 lab=VSS}
-T {nulling resistor, above 1/gm2 at ff_hot} 940 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C1 W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {nulling resistor, short for the phi1 margin at ss_cold, above 1/gm2 at ff_hot} 940 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C1 W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l48 lab=ZP}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l49 lab=OUTP}
-T {miller capacitor, 1.4 pF} 1240 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 300 0 0 {name=R2 W=1 L=32 model=res_high_po spiceprefix=X mult=1}
+T {miller capacitor, 1.6 pF, for the phi1 margin at ff_hot} 1240 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 300 0 0 {name=R2 W=1 L=25 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 270 0 0 {name=l50 lab=GP}
 C {devices/lab_pin.sym} 1500 330 0 0 {name=l51 lab=ZN}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l52 lab=VSS}
-T {nulling resistor, above 1/gm2 at ff_hot} 1540 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=C2 W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {nulling resistor, short for the phi1 margin at ss_cold, above 1/gm2 at ff_hot} 1540 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=C2 W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 270 0 0 {name=l53 lab=ZN}
 C {devices/lab_pin.sym} 1800 330 0 0 {name=l54 lab=OUTN}
-T {miller capacitor, 1.4 pF} 1840 345 0 0 0.2 0.2 {}
+T {miller capacitor, 1.6 pF, for the phi1 margin at ff_hot} 1840 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 300 0 0 {name=R3 W=0.35 L=1464 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 270 0 0 {name=l55 lab=OUTP}
 C {devices/lab_pin.sym} 2100 330 0 0 {name=l56 lab=MID}

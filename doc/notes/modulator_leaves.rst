@@ -5,13 +5,13 @@ Six failures were met while brs_ota, the switches, brs_chop and brs_sarm were br
 benches.
 
 The nulling resistor of the first brs_ota was about 4.5 kOhm at ff_hot, close to 1/gm of the
-second stage (4.3 kOhm), so its zero gave no phase lead. It is now about 7.4 kOhm, the NMOS mirrors
+second stage (4.3 kOhm), so its zero gave no phase lead. It is now about 7.1 kOhm, the NMOS mirrors
 are L = 4 um, the common-mode sense resistors about 1.3 MOhm, and the second stage L = 2 um,
 W = 56 um.
 
 The first pm_ota bench injected a voltage at the OTA input only, which left the input capacitance
 off the return node. The bench now uses voltage and current injection in two runs (Tian's method),
-and 1 GOhm noiseless resistors set the operating point of the floating summing nodes.
+and noiseless resistors set the operating point of the floating summing nodes.
 
 At ff_hot the bench settled with every node at VSS once the choppers were in the loop. A 1 GOhm path
 from each summing node to VCM removed that state.

@@ -37,3 +37,6 @@ At the crossing corners it gives 15.51 MHz at worst, at ff_hot_low_vdd, and 57.9
 common-mode margin at ss_low_rc_hot (`signoff sim benches/crossings.toml pm_ota --corner ...`, the
 six crossing corners). The gain there is 69.16 dB at ff_hot_low_vdd against 70, because the output
 PMOS keeps only 0.70 V at 1.62 V and its output conductance rises with the heat.
+
+The Miller capacitors are now 28 um, with a shorter nulling resistor and a larger output stage
+(OTA margin in the holding phase).

@@ -55,3 +55,77 @@ at each corner with a CI run beside it) takes 10.2 s of one core per simulated m
 10.6 s at ss_cold and 10.8 s at ff_hot, with 155 to 160 accepted and 47 to 55 rejected time points a
 cycle. The time-point budget of 250 a cycle is met; the rate is just above the 10 s budget on a
 loaded machine.
+
+CI time
+-------
+
+The landing CI of 18c04e1 did not finish within its 7200 s, where that of 43ecb24, with the same
+whole-IP decks, had passed in 6167 s. The offset runs (24 of 167.5 us), the mod_offset runs (24
+of 55.5 us) and the six startup runs held most of it, and two parts of that were waste.
+
+The offset and mod_offset decks judge one window after the hold and the guard, and spent 38.5 us of
+power-up, hold and guard before it. They now run a build of brs_seq with a 4-cycle hold and a guard
+of one chop period (HOLD_CYCLES=4, GUARD_CYCLES=16), so their windows open at 16.5 us. Runs at tt
+with both builds, beside six to ten other ngspice runs, gave these figures.
+
+==================  ========================  ========================
+Deck, sample        Product sequence          Short-hold build
+==================  ========================  ========================
+offset, 1           0.792 uV                  0.804 uV
+offset, 2           0.241 uV                  0.248 uV
+offset, 3           0.419 uV                  0.398 uV
+offset, 4           2.651 uV                  2.627 uV
+mod_offset, 1       16 ones, unsettled by     16 ones, unsettled by
+                    3.36 uV                   3.18 uV
+mod_offset, 2       16 ones, unsettled by     16 ones, unsettled by
+                    4.09 uV                   3.74 uV
+chain               164 ones, +0.5 %FS        163 ones, -0.625 %FS
+==================  ========================  ========================
+
+The product-sequence offset figures and the chain's 164 ones come from a clean-clone CI run of
+18c04e1 that was stopped before its end, the others from `signoff sim signoff/bafrailsense.toml
+BENCH --corner tt` with each build, and offset samples 3 and 4 from the clean-clone CI run of
+caa589c. The two mod_offset builds, run side by side, took 1152 and
+1197 s with the product's sequence and 782 and 810 s with the short hold.
+
+The chain moved by one count, on a mean whose ideal (163.55 ones) lies between the two counts, and
+counted 163 at ss_cold and ff_hot as well in the CI run of caa589c, against 164 with the product's
+sequence, so the chain deck keeps the product's sequence.
+
+The stress report computed the sustained level of every pair above its 1.9 V screen exactly, about
+1.4 s a pair in Tcl. At ff_hot VDD is 1.98 V and about 920 pairs are written, so each ff_hot
+startup run spent 36 minutes in the report after its last waveform. The report now takes a
+one-pass upper bound of each pair (every window of 1 ns holds a whole bin of 0.5 ns, and the lowest
+point in that bin, or the higher end of a segment that spans it, bounds the window's minimum) and
+computes the exact level from the highest bound down until no bound left can reach the best. On the
+ff_hot folder of the same CI run it gave the same figures in 15 minutes, beside seven ngspice runs.
+
+
+Solver options and the offset figure
+------------------------------------
+
+The offset deck spends about 265 accepted and 100 rejected time points a clock cycle, in eight or
+so clusters of 20 to 40 points around the edges that follow each CLK edge, and about 80 % of its
+analysis time in device evaluation. With itl4 raised from 10 to 30 a profile between 17 and 21 us
+counted exactly the same iterations, so the rejected points are step-size rejections, not Newton
+failures. Copies of the tt run of sample 1 of the clean-clone CI run of caa589c (gear, 0.804 uV,
+74900 accepted points) were run with one option changed each, beside two to ten other ngspice
+runs.
+
+=============================  ===============  ===========  =================
+Option                         Accepted points  vos_abs_uv   vos_avg_uv
+=============================  ===============  ===========  =================
+none (the CI run)              74900            0.804        28.95
+bypass=1                       74881            4.831        18.43
+reltol=2e-3                    50647            0.744        26.28
+xtrtol=10                      62065            6.677        35.35
+trapezoidal rule, xmu=0.2      44952            24.07        17.51
+trapezoidal rule, xmu=0.4      41830            105.0        93.91
+=============================  ===============  ===========  =================
+
+Sample 5 (4.00 uV in the CI run) gave 5.44 uV with the trapezoidal rule at xmu = 0.2. bypass=1 cut
+the analysis time of the 17 to 21 us profile by 26 %, and on mod_offset sample 1 at tt it moved the
+first integrator's differential output at the window's end from 5.7 to 0.9 mV. The offset figure
+moves by microvolts with the step control, so none of these options is used. reltol=2e-3 happened to land near the CI figure on this sample, but with xtrtol=10, which
+loosens the same step control less, the figure moved by 5.9 uV, so that agreement is not taken as
+evidence.

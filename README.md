@@ -36,6 +36,9 @@ plain count of the last reading window. The host computes the load current as
 and uses READ and GAIN only while GAIN_VALID and READ_VALID are both high. The trace resistance,
 its drift, the buffer gain and the ADC reference cancel in the ratio.
 
+The bench applies VREFP = 1.40 V and VREFN = 0.40 V, each through 10 Ohm. The modulator then
+converts +-72 mV at the sense input, and every %FS figure assumes this reference.
+
 ## Power-up
 
 brs_seq has no power-on reset. RST_N must stay low while VDD and the rail come up and for at least
@@ -43,35 +46,42 @@ one CLK edge after both have reached their settings. A RST_N that rises with VDD
 sequencer's state unknown (doc/notes/sequencer_power_up_reset.rst). The benches release it 1 us
 after the later supply is up.
 
+The ADC reference (VREFP, VREFN) rises with VDD or after it, never ahead of it, because VREFP
+ahead of VDD feeds VDD through the wells of the DAC's switches.
+
 ## Results
 
 Whole-IP figures, schematic transistors. Every bench below but chain_high runs in `signoff run
 signoff/bafrailsense.toml` at the corners its rows name. The decks power up from 0 V with `uic` and
 KLU and run as long as their sequence (see Simulation cost). The figures come from the clean-clone
-CI run of 4871e39 (given under Benches), the worst over corners and samples first, and the last
-column names the bench. chain_high comes from development runs of the same circuit.
+CI run of 5463480 (given under Benches), the worst over corners and samples first, and the last
+column names the bench. chain_high comes from development runs of an earlier brs_bias and brs_ota.
 
 | Figure | Limit | Result | Bench |
 |---|---|---|---|
-| mean_20mv_tt, bitstream mean at 20 mV over 256 cycles from MRST | +-1.5 %FS | 164 of 256, +0.5 %FS, met | chain, tt |
-| mean_20mv, the same at every corner | +-3 %FS | -0.625 %FS at ff_hot (worst), +0.5 %FS at ss_cold, met | chain |
-| offset, input-referred at the buffer output, 16 chop periods, 8 mismatch samples a corner | 25 uV | 6.92 uV at worst (ff_hot sample 5); 0.24 to 4.06 uV at tt, 0.27 to 3.65 uV at ss_cold, 0.04 to 6.92 uV at ff_hot, met | offset |
-| offset_stretch (printed, gates nothing) | 10 uV | 6.92 uV at worst, met | offset |
-| cal_step, calibration step referred to the input by the same run's front gain (project row) | +-2 % of 20 mA x Rsh(T) | -0.36 % at ss_cold (worst), +0.32 % at tt, +0.10 % at ff_hot, met | cal_step |
-| front_gain, sense input to the buffer output that phi1 leaves on Cs1 (project row) | 9.18 +-1.5 %, 9.0423 to 9.3177 | 9.317 at ss_cold (worst, 0.0007 inside), 9.179 at tt, 9.080 at ff_hot, met | cal_step, sink-off window |
-| idle_core, typical VDD current with the sink off | 800 uA | 560.3 uA, met | idle, tt, the two chop periods from MRST |
-| idle_rail, typical rail current with the sink off | 50 uA | 10.13 uA, met | idle, tt |
-| startup_valid, from the later rail to a valid bitstream | 50 us | 21.00 us at worst (rail first at every corner), 20.50 us with VDD first, met | startup, both orders |
-| startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 2.24 V at ff_hot with the rail first (worst) and 2.23 V with VDD first, on series NMOS of the rail plate drivers of brs_clkgen (xm144, xm156); 2.19 and 2.20 V at ss_cold on the comparator latch (xm13); 2.17 and 2.20 V at tt, not met | startup, both orders |
-| mod_offset, modulator input offset at the sense input, 2 chop periods, 8 mismatch samples a corner (project row) | 5 uV | 42.2 uV at ff_hot (worst); 5.18 to 23.7 uV at tt and 16.4 to 42.2 uV at ff_hot where a figure is printed, 0.90 to 22.9 uV at ss_cold; 4 samples at tt and 6 at ff_hot print no figure, unsettled by 0.54 to 19.9 uV, not met | mod_offset |
+| mean_20mv_tt, bitstream mean at 20 mV over 256 cycles from MRST | +-1.5 %FS | 163 of 256, -0.625 %FS, met | chain, tt |
+| mean_20mv, the same at every corner | +-3 %FS | -0.625 %FS at every corner (163 of 256 at tt, ss_cold and ff_hot), met | chain |
+| offset, input-referred at the buffer output, 16 chop periods, 8 mismatch samples a corner | 25 uV | 10.59 uV at worst (tt sample 5); 0.32 to 10.59 uV at tt, 0.83 to 5.67 uV at ss_cold, 0.50 to 7.35 uV at ff_hot, met | offset |
+| offset_stretch (printed, gates nothing) | 10 uV | 10.59 uV at worst, not met | offset |
+| cal_step, calibration step referred to the input by the same run's front gain (project row) | +-2 % of 20 mA x Rsh(T) | +0.49 % at tt (worst), +0.27 % at ss_cold, +0.12 % at ff_hot, met | cal_step |
+| front_gain, sense input to the buffer output that phi1 leaves on Cs1 (project row) | 9.18 +-1.5 %, 9.0423 to 9.3177 | 9.122 at ff_hot (worst, 0.079 inside), 9.179 at tt, 9.230 at ss_cold, met | cal_step, sink-off window |
+| idle_core, typical VDD current with the sink off | 800 uA | 595.2 uA, met | idle, tt, the two chop periods from MRST |
+| idle_rail, typical rail current with the sink off | 50 uA | 10.28 uA, met | idle, tt |
+| startup_valid, from the later rail to a valid bitstream | 50 us | 21.00 us at worst (rail first at every corner), 20.51 us with VDD first, met | startup, both orders |
+| startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 2.236 V at ff_hot with the rail first (worst) and 2.232 V with VDD first, drain to source of series NMOS of the rail plate drivers of brs_clkgen (xm138 and xm150); 2.198 V at ss_cold with VDD first (comparator latch, xm13) and 2.076 V with the rail first (brs_clkgen xm5); 2.175 and 2.173 V at tt (xm138), not met | startup, both orders |
+| mod_offset, modulator input offset at the sense input, 2 chop periods, 8 mismatch samples a corner (project row) | 5 uV | 23.0 uV at ss_cold (worst); at tt 7.42 to 18.64 uV on the 3 samples that print a figure, all above 5 uV, 5 unsettled by 0.55 to 4.03 uV; at ss_cold 1.20 to 23.01 uV on the 5 samples that print a figure (2 above 5 uV), 3 unsettled by 0.52 to 0.57 uV; at ff_hot 22.24 uV on the one sample that prints a figure, 7 unsettled by 0.69 to 16.95 uV, not met | mod_offset |
 | chain_high at 60 mV (project row, make target) | +-3 %FS | -1.875 %FS at ff_hot (worst), +0.375 %FS at tt, +1.5 %FS at ss_cold, met | `signoff sim benches/long.toml chain_high --corner X`, development runs |
 | chain_high integrator swing (project rows, make target) | 0.3 to 1.5 V | y1 0.194 to 1.845 V and y2 0.106 to 1.865 V at ff_hot (worst), y1 0.265 to 1.639 V and y2 0.127 to 1.736 V at tt, not met; ss_cold within (y1 0.419 to 1.438 V, y2 0.579 to 1.218 V) | the same runs |
 
 The offset deck reads the settled buffer output 1 ns before each P1 fall, where the nominal front
 gain is defined, and prints the time average of the buffer output beside it as vos_avg_uv. The time
 average also holds the handover spikes that follow the opening of P1 and never reach Cs1. It gave
-25.4 to 37.1 uV at tt, 4.5 to 14.6 uV at ss_cold and 30.7 to 44.7 uV at ff_hot in the same runs
-(doc/notes/offset_sampling.rst).
+25.8 to 39.9 uV at tt, 1.2 to 12.6 uV at ss_cold and 30.6 to 41.4 uV at ff_hot in the same runs
+(doc/notes/offset_sampling.rst). VCM_OUT between VREFP and VREFN leaves the circuit at tt as it was
+in DC, yet the tt samples moved from 0.25 to 4.00 uV in the CI run of caa589c to the figures
+above, sample 5 from 4.00 to 10.59 uV. With gear kept, the step-control options of
+doc/notes/simulation_cost.rst moved sample 1 by up to 5.9 uV, so a shift of that size is within
+what the step control alone can make. It was not examined further.
 
 cal_step holds the front end, the sink, the bias, the clocks and the sequencer, with Cs1 dumping on
 a fixed virtual ground, and integrates with gear at reltol 3e-4. The whole-IP version of the deck
@@ -96,11 +106,8 @@ state into latches inside its handover window (doc/notes/clock_generator.rst).
 
 CI judges chain, cal_step, offset, startup, idle and mod_offset at the corners their rows name,
 mod_offset with its 8 samples at tt, ss_cold and ff_hot. chain_high stays a make target in
-benches/long.toml. The startup deck now integrates with gear, which raised its six runs from about
-114 to about 180 CPU-minutes, and with mod_offset at every corner CI was estimated at about 93
-minutes without chain_high and about 101 minutes with it, so chain_high would leave under 20
-minutes of margin under the 120-minute limit. The clean-clone CI run without it took 86.4 minutes. Its last results at every corner are under Results.
-The rows that miss are listed in signoff/pending with their figures.
+benches/long.toml, because CI already runs close to its time limit (Benches). The rows that miss
+are listed in signoff/pending with their figures.
 
 ## Leaf cells
 
@@ -112,9 +119,9 @@ column gives the worst over tt, ss_cold and ff_hot from `signoff run`, where a r
 |---|---|---|---|---|
 | brs_sink | regulated 2000:1 resistor-ratio sink, cascoded 5 V NMOS | sink | ISNK 20.001 to 20.049 mA, 16 samples, both rails | 19.998 to 20.057 mA |
 | brs_sink | settling after SINK_EN | sink_step | 5.2 us to 0.05 % at both rails | 5.5 us at ss_cold |
-| brs_bias | V-to-I copy of the IREF pin voltage, start-up branch, VCM_IN, VCM_OUT | bias_startup | 10.0 uA outputs, 10.4 us from the start of a 10 us VDD and rail ramp | 11.0 us at ss_cold |
-| brs_fdda | gain-10 chopped FDDA, resistive-average CMFB | pm_buffer | 76.3 / 67.2 deg (dm / cm), gain 10.13, raw offset 0.285 mV (1 sigma, 8 samples), 14.7 nV/rtHz, 275 uA, 1.96 pF input | 74.9 / 67.0 deg, 18.5 nV/rtHz |
-| brs_ota | two-stage Miller OTA with CMFB and a chopper between its stages, both integrators | pm_ota | 66.4 / 76.5 deg, 75.1 dB, 21.4 MHz, 109 uA; second integrator at 7 uA bias, chopper held, 78.6 / 79.7 deg | 60.8 / 62.7 deg, 15.6 MHz at ff_hot |
+| brs_bias | V-to-I copy of the IREF pin voltage, start-up branch, VCM_IN, VCM_OUT midway between VREFP and VREFN | bias_startup | 10.0 uA outputs, 10.4 us from the start of a 10 us VDD and rail ramp | 11.0 us at ss_cold |
+| brs_fdda | gain-10 chopped FDDA, resistive-average CMFB | pm_buffer, VCM_OUT from brs_bias, both phases and CHOP states | 76.2 / 62.5 deg (dm / cm) in phi1 and 78.4 / 68.9 deg in phi2, gain 10.13, raw offset 0.255 mV (1 sigma, 8 samples), 14.7 nV/rtHz, 275 uA, 1.96 pF input | 75.0 deg dm at ff_hot; cm 61.8 deg at ss_cold; 18.5 nV/rtHz |
+| brs_ota | two-stage Miller OTA with CMFB and a chopper between its stages, both integrators | pm_ota, both phases | first integrator 74.5 / 76.2 deg (dm / cm) in phi1 and 88.0 / 77.3 deg in phi2, 76.2 dB, 25.5 MHz, 120.9 uA; second integrator, chopper held, 89.1 / 83.0 deg in phi1 and 85.3 / 76.5 deg in phi2 | first integrator 66.9 / 70.6 deg in phi1, 73.2 dB and 18.0 MHz at ff_hot; second integrator 75.0 / 71.9 deg at ff_hot |
 | brs_chop, brs_sw_mid, brs_sw_cs, brs_sw_hold | first-integrator chopper, low-threshold transmission gates, plate hold | switch | settling 10.1 ns over 0.4 to 1.4 V, hold 84 uA at 0.1 V | 13.0 ns at ss_cold |
 | brs_sarm, brs_dac | StrongARM with NOR latch, reference switches, gates of their own; brs_dff, flip-flop with loaded latch nodes for BIT and the chopper timing | sarm | 0.64 ns decision for 1 mV | 1.13 ns at ss_cold |
 | brs_clkgen | non-overlapping phases and delayed copies, handover window, state latches, selects, resets, rail plates, CHOP | clkgen, state lines 0.3 and 3 ns after CLK | 5.12 / 3.51 ns non-overlap, 5.82 ns break-before-make, plates move 10.4 ns after a reset opens, rail plates 0 ns in error over 3.86 us of phi1, 4 CHOP edges | 2.47 ns non-overlap, 3.72 ns break-before-make and a 6.51 ns reset guard at ff_hot |
@@ -129,16 +136,27 @@ the likely cause, but this has not been examined. The whole-IP decks hold RST_N 
 supplies are up.
 
 The brs_ota figures come from `signoff sim signoff/bafrailsense.toml pm_ota --corner X` at each
-corner, with the common-mode bypass capacitors at 8 x 8 um (doc/notes/ota_common_mode_sense.rst),
-the Miller capacitors at 26 um and the first integrator's output chopper inside the OTA
-(doc/notes/ota_bandwidth.rst).
+corner, with the Miller capacitors at 28 um, the nulling resistors at L = 25 um and the output
+sinks at 4.5 units and L = 8 um (OTA margin in the holding phase, gain at 1.62 V), the common-mode bypass capacitors at 8 x 8 um
+and the first integrator's output chopper inside the OTA. The pm_ota deck holds both integrators
+as brs_modulator builds them, with brs_bias, brs_sink, the DACs, the switches and brs_sarm, in
+phi1 or phi2 (parameter phase). Its default is phi1, where Cint1 alone closes the first loop, so the
+specification's pm_ota rows judge that phase, and ota_gain and ota_gbw are taken in phi2.
 
 The clkgen figures come from `signoff sim signoff/bafrailsense.toml clkgen --corner X --at
 state_ns=0.3,3` at tt, ss_cold and ff_hot (schematic). Both state delays agree within 0.1 ns.
 
-The buffer's phase margins are computed from its closed-loop transfer to the feedback pair's gates
-(T = H / (1 - H)), which holds because the signal and feedback pairs are identical and the divider
-sits inside the cell. The OTA's loop is broken at its inputs by voltage and current injection.
+The buffer's differential margin is computed from its closed-loop transfer to the feedback pair's
+gates (T = H / (1 - H)), which holds because the signal and feedback pairs are identical and the
+divider sits inside the cell. Its common-mode loop is cut in the CMFB amplifier's input by a
+voltage source between the VCM_OUT net and the cell's pin, so the path from the outputs through Cs1
+onto VCM_OUT stays in the loop. The deck takes VCM_OUT from brs_bias and loads the outputs with the
+first integrator's sampling branch in phi1 or phi2 (parameters phase and chop). The locked rows run
+it in phi1 with CHOP high, and pm_buffer_dm_phases and pm_buffer_cm_phases hold both phases and
+both CHOP states. VCM_OUT is the midpoint of VREFP and VREFN (0.90 V with the benches' 1.40 and
+0.40 V), not VDD / 2, because at 0.81 V the feedback pair's tail was left near triode and the
+common-mode loop kept 26.0 degrees at ss_cold in phi1 (doc/notes/buffer_common_mode.rst). Each
+OTA's loop is broken at its own inputs by voltage and current injection.
 
 ## Crossings
 
@@ -171,26 +189,28 @@ benches sweep the rail over 3.0 and 5.5 V at every corner, and no other row move
 so ss_cold_high_rail repeats ss_cold.
 
 The figures below come from `make crossings` (schematic transistors). Each is the worst at that
-corner over the mismatch samples and the bench's sweeps (rail, state delay), or the range where a
-row has two bounds, and buffer_offset_raw is the sigma of its 8 samples. Figures in bold miss
-their row.
+corner over the mismatch samples and the bench's sweeps (rail, state delay, clock phase), or the
+range where a row has two bounds, and buffer_offset_raw is the sigma of its 8 samples. Figures in
+bold miss their row.
 
 | Bench | Row | Limit | ss_cold | ss_cold_high_rail | ff_hot_low_vdd | ss_low_rc_cold | ss_low_rc_hot | ff_high_rc_hot | ff_high_rc_cold | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
 | sink | sink_current | 19.8 to 20.2 mA | 19.998 to 20.043 | 19.998 to 20.043 | 19.998 to 20.05 | 19.996 to 20.052 | 19.997 to 20.049 | 20.006 to 20.047 | 20.005 to 20.049 | met |
-| pm_buffer | pm_buffer_dm | >= 55 deg | 78.858 | 78.858 | 75.659 | 73.667 | 74.322 | 78.899 | 79.183 | met |
-| pm_buffer | pm_buffer_cm | >= 55 deg | 67.533 | 67.533 | 67.264 | 64.607 | 66.74 | 70.028 | 67.248 | met |
-| pm_ota | pm_ota_dm | >= 55 deg | 66.399 | 66.399 | 60.668 | 64.66 | 62.742 | 70.806 | 65.197 | met |
-| pm_ota | pm_ota_cm | >= 55 deg | 84.43 | 84.43 | 62.304 | 75.112 | 57.893 | 70.552 | 82.834 | met |
+| pm_buffer | pm_buffer_dm | >= 55 deg | 78.59 | 78.59 | 75.783 | 73.87 | 74.451 | 78.629 | 78.874 | met |
+| pm_buffer | pm_buffer_cm | >= 55 deg | 61.787 | 61.787 | 63.048 | 58.938 | 61.391 | 65.569 | 62.446 | met |
+| pm_ota | pm_ota_dm | >= 55 deg | 67.147 | 67.147 | 66.548 | 74.42 | 68.383 | 76.966 | 60.719 | met |
+| pm_ota | pm_ota_cm | >= 55 deg | 82.912 | 82.912 | 70.456 | 75.621 | 71.8 | 77.021 | 80.146 | met |
+| pm_ota | pm_ota1_dm | >= 55 deg | 67.147 | 67.147 | 66.548 | 74.42 | 68.383 | 76.966 | 60.719 | met |
+| pm_ota | pm_ota1_cm | >= 55 deg | 82.912 | 82.912 | 70.456 | 75.621 | 71.8 | 77.021 | 80.146 | met |
 | sink | sink_ratio | 19.94 to 20.06 mA | 19.998 to 20.043 | 19.998 to 20.043 | 19.998 to 20.05 | 19.996 to 20.052 | 19.997 to 20.049 | 20.006 to 20.047 | 20.005 to 20.049 | met |
-| sink_step | sink_settle | <= 16 us | 5.4687 | 5.4687 | 4.9454 | 3.9032 | 5.0231 | 7.3106 | 5.4074 | met |
+| sink_step | sink_settle | <= 16 us | 5.4687 | 5.4687 | 4.9454 | 3.9032 | 5.0231 | 7.3107 | 5.4074 | met |
 | bias_startup | bias_startup | <= 15 us | 10.975 | 10.975 | 10.125 | 9.9771 | 10.175 | 11.275 | 10.875 | met |
-| pm_buffer | buffer_offset_raw | <= 0.33 mV | 0.28491 | 0.28491 | 0.29166 | 0.28495 | 0.2922 | 0.29029 | 0.28112 | met |
-| pm_buffer | buffer_noise | <= 20 nV/rtHz | 12.463 | 12.463 | 18.738 | 12.083 | 18.928 | 18.885 | 11.835 | met |
-| pm_ota | pm_ota2_dm | >= 55 deg | 88.104 | 88.104 | 69.688 | 76.448 | 71.515 | 82.179 | 85.628 | met |
-| pm_ota | pm_ota2_cm | >= 55 deg | 86.292 | 86.292 | 70.4 | 78.704 | 67.087 | 77.576 | 85.014 | met |
-| pm_ota | ota_gain | >= 70 dB | 74.825 | 74.825 | **69.159** | 74.427 | 72.697 | 71.307 | 75.75 | missed at ff_hot_low_vdd |
-| pm_ota | ota_gbw | >= 15 MHz | 28.721 | 28.721 | 15.511 | 26.739 | 15.765 | 15.91 | 26.58 | met |
+| pm_buffer | buffer_offset_raw | <= 0.33 mV | 0.2532 | 0.2532 | 0.26027 | 0.25292 | 0.25718 | 0.25166 | 0.2518 | met |
+| pm_buffer | buffer_noise | <= 20 nV/rtHz | 12.463 | 12.463 | 18.738 | 12.084 | 18.928 | 18.886 | 11.836 | met |
+| pm_ota | pm_ota2_dm | >= 55 deg | 89.293 | 89.293 | 74.895 | 84.892 | 76.557 | 87.179 | 84.958 | met |
+| pm_ota | pm_ota2_cm | >= 55 deg | 82.094 | 82.094 | 71.863 | 76.324 | 72.981 | 77.167 | 80.421 | met |
+| pm_ota | ota_gain | >= 70 dB | 75.496 | 75.496 | 70.364 | 75.137 | 72.921 | 73.625 | 76.957 | met |
+| pm_ota | ota_gbw | >= 15 MHz | 35.959 | 35.959 | 17.731 | 29.859 | 17.772 | 19.9 | 35.794 | met |
 | switch | switch_settle | <= 23.5 ns | 13.021 | 13.021 | 9.3945 | 10.603 | 10.816 | 11.238 | 10.638 | met |
 | sarm | sarm_decision | <= 20 ns | 1.1279 | 1.1279 | 0.6602 | 1.1279 | 0.8987 | 0.5668 | 0.4679 | met |
 | sarm | sarm_correct | >= 1 flag | 1 | 1 | 1 | 1 | 1 | 1 | 1 | met |
@@ -215,22 +235,17 @@ their row.
 | seq_smoke | seq_smoke_frame | 7.99 to 8.01 us | 8 | 8 | 8 | 8 | 8 | 8 | 8 | met |
 | seq_smoke | seq_smoke_reset_cycles | >= 1 cycles | 1.9992 | 1.9992 | 1.9992 | 1.9992 | 1.9992 | 1.9992 | 1.9992 | met |
 
-One project row misses at the crossings, on the first integrator's OTA:
-
-- ota_gain, 69.16 dB at ff_hot_low_vdd against 70 dB (70.80 dB at ff_hot). With the output common
-  mode held at 0.9 V, the 1.62 V supply leaves the output PMOS (L = 2 um) 0.70 V of source-drain
-  voltage instead of 1.06 V. At 125 C its output conductance then rises from 1.48 to 2.16 uS, and
-  the output node's from 2.54 to 3.22 uS (operating points of the pm_ota deck at both corners).
-  A longer output PMOS would move the second pole and the compensation, so it was not changed.
-
-The pm_ota rows come from `signoff sim benches/crossings.toml pm_ota --corner` with the six
-crossing corners, and ss_cold from the sign-off configuration, with the OTA as it now stands: the
-common-mode bypass capacitors at 8 x 8 um, which brought the common-mode margin at ss_low_rc_hot
-from 54.52 degrees above the bar (doc/notes/ota_common_mode_sense.rst), and the Miller capacitors
-at 26 um with the chopper inside the OTA (doc/notes/ota_bandwidth.rst). The sarm and clkgen rows
-come from `signoff sim benches/crossings.toml sarm clkgen --corner` with the seven corners above,
-run after brs_sarm and brs_dac took gates of their own and brs_clkgen its run-gate multiplexer. The
-other rows come from `make crossings` with the earlier OTA, which none of their benches holds.
+Every row of the table is met at the crossings. The pm_buffer, pm_ota, bias_startup, sink and
+sink_step rows come from `signoff sim benches/crossings.toml BENCH --corner` with the six crossing
+corners, and their ss_cold column from `signoff sim signoff/bafrailsense.toml BENCH --corner
+ss_cold`, with VCM_OUT between VREFP and VREFN and the OTA's output sinks at L = 8 um. The rows
+that hold both phases give the worse of the two, and ota_gain and ota_gbw come from phi2. With
+VCM_OUT at 0.9 V the first OTA's output PMOS keeps less headroom at 1.62 V, and ota_gain at
+ff_hot_low_vdd fell to 69.37 dB with the output sinks at L = 4 um; at L = 8 um it gives 70.36 dB.
+The sarm and clkgen rows come from `signoff sim benches/crossings.toml sarm clkgen --corner` with
+the seven corners above, run after brs_sarm and brs_dac took gates of their own and brs_clkgen its
+run-gate multiplexer. The other rows come from `make crossings` with earlier versions of brs_ota
+and brs_bias, which none of their benches holds.
 
 ## Benches
 
@@ -239,8 +254,8 @@ other rows come from `make crossings` with the earlier OTA, which none of their 
 | sink (16 samples, two rails) | 3 s |
 | sink_step (both rails) | 2.7 s |
 | bias_startup | 1.3 s |
-| pm_buffer | 2.2 s |
-| pm_ota | 1.0 s |
+| pm_buffer (one phase and CHOP state) | 2.1 s user CPU; 13 runs a corner with the samples |
+| pm_ota (both integrators, one phase; three runs a corner in sign-off) | 11 s, 9.9 s of it in six operating points that need gmin stepping (3900 iterations) |
 | switch | 50 s |
 | sarm | 8.4 s |
 | clkgen (two state delays) | 46 s each, 3 s/us over its 10.5 us run at 20 ns steps plus a run at 0.5 ns steps |
@@ -259,8 +274,12 @@ stress pass of startup included.
 | idle | 57 us | 301 s | | | yes, tt |
 | startup, each order, trapezoidal rule (1833a2e) | 113 us and the stress pass | 1043 to 1113 s | 367 to 647 s | 578 to 1468 s | yes |
 | startup, each order, gear (two to nine runs at a time) | 113 us and the stress pass | 1488 to 1557 s | 1403 to 1455 s | 2506 s with the rail first and 2983 s with VDD first, of which the stress report took about 1230 s | yes |
-| offset, each of 8 samples | 167.5 us | 859 to 1045 s | 815 to 953 s | 671 to 780 s | yes |
-| mod_offset, each of 8 samples | 55.5 us | 235 to 262 s (1833a2e); 242 to 1019 s beside the CI run of 4871e39 | 245 to 467 s | 319 to 374 s | yes, every corner |
+| startup, each order, gear, bounded stress report (clean-clone CI run of caa589c, eight to eleven runs at a time) | 113 us and the stress pass | 3620 s with the rail first, 3754 s with VDD first | 3564 and 3736 s | 4099 and 4277 s, of which the stress pass and report took 650 to 700 s | yes |
+| chain and startup with VCM_OUT between VREFP and VREFN (clean-clone CI run of 5463480, eight runs at a time) | 166 us; 113 us and the stress pass | chain 2577 s; startup 2713 s with the rail first, 2904 s with VDD first | chain 2398 s; startup 2704 and 2892 s | chain 2477 s; startup 3297 and 3523 s, of which the stress pass and report took 755 and 777 s | yes |
+| offset, each of 8 samples, product sequence (4871e39) | 167.5 us | 859 to 1045 s | 815 to 953 s | 671 to 780 s | before caa589c |
+| offset, short-hold build | 145.5 us | 3552 and 3652 s (samples 1 and 2, beside ten other runs, on a machine where the 167.5 us deck took about 2130 s in the stopped clean-clone CI run of 18c04e1) | | | yes |
+| mod_offset, each of 8 samples, product sequence (4871e39) | 55.5 us | 235 to 262 s (1833a2e); 242 to 1019 s beside the CI run of 4871e39 | 245 to 467 s | 319 to 374 s | before caa589c |
+| mod_offset, short-hold build | 33.5 us | 782 and 810 s (samples 1 and 2, beside six other runs), against 1152 and 1197 s for the 55.5 us deck beside them | | | yes, every corner |
 | chain_high | 170 us | 1241 s | 1224 s | 1440 s, each beside seven to eleven other runs | no, make chain-high |
 
 The whole of .ci/run on a clean clone of commit 4871e39 with an empty HOME, with the tcltest suites
@@ -270,6 +289,21 @@ the cores with up to eight development runs. It holds mod_offset at every corner
 gear; the two ff_hot startup runs, which started 48 minutes in and took about 35 minutes each, set
 its end. The clean-clone run of 8ce2148, with mod_offset at tt only and startup on the trapezoidal
 rule, took 4367 s (72.8 minutes).
+
+The landing CI of 43ecb24 took 6167 s, and that of 18c04e1 did not finish within its 7200 s. The
+offset and mod_offset decks then moved to the short-hold build and the stress report to its bound
+(doc/notes/simulation_cost.rst). A clean-clone run of caa589c (this configuration with the chain
+on a short-hold build as well, since reverted) with an empty HOME took 12234 s (3.4 hours) on 8
+cores of a machine that ran the 167.5 us offset deck in about 2130 s, with three development runs
+beside it for its first 40 minutes, and ended with SIGNOFF OPEN, every failure listed in
+signoff/pending. The six startup runs took 3564 to 4277 s each, the 24 offset runs 1694 to 2065 s,
+the 24 mod_offset runs 429 to 590 s and cal_step 1348 to 1586 s, eight runs at a time.
+
+A clean-clone run of 5463480 (VCM_OUT between VREFP and VREFN, the OTA's output sinks at L = 8 um)
+with an empty HOME and nothing else on the machine ran the six startup runs in 2704 to 3523 s, the
+chain in 2398 to 2577 s, the 24 offset runs in 1609 to 2572 s, cal_step in 1267 to 1488 s, idle in
+720 s and the mod_offset runs in about 400 to 460 s each, eight runs at a time. The whole of .ci/run took 11961 s (3.3 hours) and ended with
+SIGNOFF OPEN, spec 49 of 60 passed and every failure listed in signoff/pending, faults 2 of 2.
 
 ## Simulation cost
 
@@ -284,18 +318,22 @@ through [spice] init, because ngspice otherwise lowers trtol to 1 for the whole 
 an XSPICE device (d_cosim) is present (doc/notes/simulation_cost.rst).
 
 The whole-IP decks run as long as the sequence they contain, counted in 500 ns cycles from the
-release of RST_N at 4 us, 1 us after both supplies reach their settings.
+release of RST_N at 4 us, 1 us after both supplies reach their settings. The offset and mod_offset
+decks run a short-hold build of brs_seq with a 4-cycle hold and a guard of one chop period
+(build/rtl/seq_path_w8_short.spice, rtl/rtl.mk). chain, chain_high, idle, cal_step and startup keep
+the product's hold and guard of 32 cycles each, because the chain at tt counted 163 ones with the
+short-hold build against 164 with the product's sequence (doc/notes/simulation_cost.rst).
 
 | Step | chain, chain_high | idle | offset | mod_offset |
 |---|---|---|---|---|
 | RST_N and RAIL_OK synchronised | 4 | 4 | 4 | 4 |
-| hold | 32 | 32 | 32 | 32 |
+| hold | 32 | 32 | 4 | 4 |
 | first FRAME after RUN (3 from brs_seq) | 6 | 6 | 6 | 6 |
-| guard | 32 | 32 | 32 | 32 |
+| guard | 32 | 32 | 16 | 16 |
 | from MRST | 256 and 2 of BIT latency | 32, two chop periods of current | 256, 16 chop periods | 32, n_periods = 2 chop periods |
-| end of run | 170 us | 57 us | 167.5 us | 55.5 us |
+| end of run | 170 us | 57 us | 145.5 us | 33.5 us |
 
-The offset and mod_offset decks release RST_N at 3 us, so their windows open at 38.5 us.
+The offset and mod_offset decks release RST_N at 3 us, so their windows open at 16.5 us.
 The chain decks run the product build of brs_seq (build/rtl/seq_path_w17.spice), so the sink stays
 off throughout. Each deck prints trst_us, trun_us, tguard_us (MRST falling as the guard starts),
 tmrst_us (the MRST pulse that opens the window) and twin_end_us. A window that ends after the run
@@ -337,6 +375,10 @@ budget, and 10.2 to 10.8 s of one core per simulated microsecond on a loaded mac
 The railsw deck limits its step to 0.5 ns, hence its 1000 time points a cycle at least. The leaf
 benches are given in seconds a run, and only the clkgen deck has a rusage rate.
 
+The rows marked this machine come from the machine of the clean-clone CI run of caa589c, which
+took about twice the time of the earlier rows' machine for the same offset deck; their time points
+and Newton iterations a cycle, which do not depend on the machine, match the earlier rows.
+
 The decks that read microvolts integrate with gear (offset, mod_offset and cal_step), because the
 trapezoidal rule rang on the reset edges and left the floating plates with charge that changed
 from cycle to cycle. Gear at trtol 7 takes about 1.7 times the time points of the trapezoidal rule,
@@ -349,12 +391,20 @@ brs_clkgen volts beyond the supplies (doc/notes/run_gate_stack_node.rst). With t
 running at every corner its runs take 1400 to 1560 s at tt and ss_cold, against 1043 to 1113 s
 at tt with the trapezoidal rule. A copy of the deck at tt with the rail first, run by hand to
 50 us with the stress pass, spent 336 s in the transient with 13888 accepted and 4741 rejected time
-points. `make profile` of the gear deck at tt gave 12.54 s/us beside the CI run (profile table). At ff_hot VDD is 1.98 V, above the 1.9 V level at which the stress
-pass writes a waveform, so nearly every node pair is written and the report alone took more than
-18 minutes in each order.
+points. `make profile` of the gear deck at tt gave 12.54 s/us beside the CI run (profile table).
+At ff_hot VDD is 1.98 V, above the 1.9 V level at which the stress pass writes a waveform, so about
+920 of the 1461 node pairs are written. The report first bounds each written pair in one pass
+(every 1 ns window holds a whole bin of 0.5 ns, whose lowest point bounds the window's minimum) and
+computes the exact sustained level only from the highest bound down, until no bound left can reach
+the worst found. On the ff_hot run with the rail first of a clean-clone CI run of 18c04e1, stopped
+later, it printed the same figures as the exact report of that run (2.23215 V, xm156 of
+brs_clkgen, d-s) in 15 minutes beside seven ngspice runs, where that run's exact report
+had ended 36 minutes after its last waveform was written.
 
 | Deck | Stretch | s/us | Accepted | Rejected | Newton/us | Run |
 |---|---|---|---|---|---|---|
+| offset at tt, short-hold build (sample 1), this machine | 20 to 26 us, after MRST | 13.93 | 265.3 | 102.6 | 3182 | `make profile BENCH=offset FROM=20u TO=26u AT=tstop=1u` on 05d50af, one other run beside it |
+| mod_offset at tt, short-hold build (sample 1), this machine | 20 to 26 us | 15.73 | 292.1 | 114.2 | 3812 | `make profile BENCH=mod_offset FROM=20u TO=26u AT=tstop=1u`, beside the offset profile |
 | offset at tt (mismatch sample 1) | 40 to 50 us, after MRST | 5.68 | 258.4 | 97.2 | 3051 | `make profile BENCH=offset FROM=40u TO=50u AT=tstop=1u`, with four to six other ngspice runs |
 | offset at ss_cold | 40 to 50 us | 6.69 | 277.1 | 111.1 | 3580 | the same with CORNER=ss_cold, with a development run of the sign-off configuration beside it (8 to 11 runs) |
 | offset at ff_hot | 40 to 50 us | 6.20 | 255.9 | 104.3 | 3100 | the same with CORNER=ff_hot, as loaded |
