@@ -55,7 +55,7 @@ R29  high     device evaluation alone fills 10 s per us at 887 transistors;    i
               an idle bench with brs_seq as kit cells costs 65 CPU-minutes     added from its gate-level netlist once synthesised     waits for the flow
 R30  high     front gain 8.93 at tt and 9.41 at ss_cold: plate-to-gate charge  front gain within 1.5 % of nominal at every corner     front_gain, a project row on cal_step at every
               sharing does not track over process and temperature                                                                     corner, in CI (9.0423 to 9.3177): 9.179, 9.230 and
-                                                                                                                                      9.122, met (clean-clone CI run of 5463480)
+                                                                                                                                      9.122, met (clean-clone CI run of fc1e397)
 ==== ======== ================================================================ ====================================================== ===================================================
 
 The sink bench prints the substrate current of both 5 V devices. It is largest at ss_cold with a
@@ -123,6 +123,6 @@ P19  high     buffer common-mode margin 26.0 deg at ss_cold: the starved       V
 P20  low      README named no ADC reference, which every %FS figure assumes,   README gives 1.40 and 0.40 V, rising with or after VDD none, documents only
               nor its power-up order: VREFP ahead of VDD feeds VDD through the
               DAC wells
-P21  high     first OTA 50.4 degrees at ss_cold in phi1, Cint1 alone closing   nulling resistor L = 25 um, Miller capacitors 28 um,   pm_ota, both phases, every corner, in CI:
-              its loop                                                         sinks 4.5 units                                        67.5 degrees at worst
+P21  high     first and second OTA 50.6 and 53.9 degrees at ss_cold in phi1,   nulling resistor L = 25 um, Miller capacitors 28 um,   pm_ota, both OTAs and phases, every corner, in CI:
+              where Cint alone closes each loop                                sinks 4.5 units                                        66.9 degrees at worst
 ==== ======== ================================================================ ====================================================== ===================================================

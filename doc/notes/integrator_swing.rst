@@ -113,3 +113,9 @@ Gates that changed only the comparator's and the DAC's internal nodes moved the 
 0.13 V, so at 60 mV the extremes depend on the bit pattern that the loop happens to take, and the
 rows need the loop scaled for that input, not a smaller transient.
 
+
+With both OTAs compensated for their holding phase and VCM_OUT between VREFP and VREFN
+(doc/notes/ota_holding_phase.rst, doc/notes/buffer_common_mode.rst), the same bench at fc1e397
+gave -0.75 %FS at tt and ff_hot, y1 from 0.389 to 1.516 V and y2 from 0.456 to 1.414 V at tt, and
+y1 from 0.368 to 1.550 V and y2 from 0.290 to 1.561 V at ff_hot. Only chain_high_y1_high still
+misses at tt, and chain_high_y1_high, chain_high_y2_low and chain_high_y2_high at ff_hot.

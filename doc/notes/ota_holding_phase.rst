@@ -9,11 +9,14 @@ pole with the output PMOS gate take more phase. The earlier pm_ota deck held onl
 phase and never saw this loop.
 
 The deck now holds both integrators as brs_modulator builds them, with brs_bias, brs_sink, both
-DACs, the switches and brs_sarm, in either phase (parameter phase, 1 by default). With the OTA as it
-stood, the first OTA gave 50.43 degrees at ss_cold in phi1 (crossover 32.0 MHz), against 89.92
-degrees in phi2, and 60.38 and 59.70 degrees in phi1 at tt and ff_hot. The second OTA gave 55.10
-degrees at ss_cold in phi1 (`signoff sim signoff/bafrailsense.toml pm_ota --corner
-tt,ss_cold,ff_hot` at ac7d934, schematic).
+DACs, the switches and brs_sarm, in either phase (parameter phase, 1 by default). The first OTA has
+its input chopper and Cint1 and drives Cs2 through its phi1 switch. The second has no chopper in
+front of it, Cint2 around it and the comparator as its load. With the OTA as it stood (brs_ota of
+43ecb24 in the deck of fc1e397), the first OTA gives 50.62 degrees at ss_cold in phi1 (crossover
+31.6 MHz) against 89.49 degrees in phi2, and 60.38 and 59.76 degrees in phi1 at tt and ff_hot. The
+second gives 53.92 degrees at ss_cold in phi1 (crossover 38.6 MHz) against 92.57 degrees in phi2,
+so both phi1 rows fail there (`signoff sim signoff/bafrailsense.toml pm_ota --corner
+tt,ss_cold,ff_hot`, schematic).
 
 The first version of the deck set the floating summing nodes with 1 GOhm resistors. At 125 C the
 switch junction leakage through them moved the summing nodes by hundreds of millivolts, and at ff
@@ -54,18 +57,23 @@ and M11 keep their width, so the gate of the output PMOS and the resistor's pole
 Result
 ------
 
-With the third change the first OTA gives 74.66, 68.19 and 67.54 degrees in phi1 and 88.04, 101.80
-and 78.38 degrees in phi2 at tt, ss_cold and ff_hot, with 75.98, 83.81 and 69.94 degrees of
-common-mode margin in phi1. The second OTA gives 75.25 degrees at worst (ff_hot, phi2) and 71.57
-degrees of common-mode margin. The gain is 74.96, 74.73 and 71.77 dB and the gain-bandwidth 25.3,
-34.7 and 18.3 MHz in phi2 (`signoff sim signoff/bafrailsense.toml pm_ota --corner
-tt,ss_cold,ff_hot` at 41c362f, schematic). The first OTA draws 119.5 uA at tt, 20.2 uA more than
-before, and the second about 14 uA more.
+With the third change and the output sinks at L = 8 um (doc/notes/buffer_common_mode.rst), the
+first OTA gives 74.46, 67.15 and 66.90 degrees in phi1 and 88.05, 102.04 and 77.83 degrees in phi2
+at tt, ss_cold and ff_hot, with 70.64 degrees of common-mode margin at worst. The second OTA gives
+85.32, 89.29 and 75.02 degrees at worst over both phases, with 71.94 degrees of common-mode margin at
+worst. The gain is 76.21, 75.50 and 73.16 dB and the gain-bandwidth 25.5, 36.0 and 18.0 MHz in
+phi2, and the first OTA draws 120.9 uA at tt (`signoff sim signoff/bafrailsense.toml pm_ota
+--corner tt,ss_cold,ff_hot` at fc1e397, schematic). Over the six crossings the worst are 60.72
+degrees (first OTA, ff_high_rc_cold, phi1), 74.89 degrees (second OTA, ff_hot_low_vdd, phi2), 70.36
+dB and 17.7 MHz (`signoff sim benches/crossings.toml pm_ota`, the same commit).
 
-At 20 mV the whole IP gives 164 ones in 256 cycles at tt, +0.5 %FS, as before the change (`signoff
-sim signoff/bafrailsense.toml chain --corner tt` at 41c362f, schematic, over 40 minutes of one core beside
-other runs). At 60 mV it gives +0.375 %FS and
-integrator swings of 0.349 to 1.549 V (y1) and 0.428 to 1.444 V (y2) at tt, against 0.265 to 1.639 V
-and 0.127 to 1.736 V before, so only chain_high_y1_high still misses there (`signoff sim
-benches/long.toml chain_high --corner tt`, schematic). The other whole-IP benches were not run with
-this circuit.
+At 60 mV the whole IP with this OTA gives -0.75 %FS at tt and ff_hot, with integrator swings of
+0.389 to 1.516 V (y1) and 0.456 to 1.414 V (y2) at tt and 0.368 to 1.550 V and 0.290 to 1.561 V at
+ff_hot (`signoff sim benches/long.toml chain_high --corner tt,ff_hot` at fc1e397, schematic).
+Development runs with the OTA as it stood had given 0.265 to 1.639 V and 0.127 to 1.736 V at tt
+and 0.194 to 1.845 V and 0.106 to 1.865 V at ff_hot.
+
+At 20 mV the whole IP counts 163 ones of 256 at tt, ss_cold and ff_hot (-0.625 %FS), and the worst
+printed mod_offset sample is 23.0 uV (ss_cold), in the clean-clone CI run of fc1e397. At 43ecb24,
+with the OTA as it stood and mod_offset on the product's sequence, the chain counted 164 at tt and
+the worst printed mod_offset sample was 42.2 uV (ff_hot).

@@ -59,8 +59,8 @@ loaded machine.
 CI time
 -------
 
-The landing CI of 18c04e1 did not finish within its 7200 s, where that of 43ecb24, with the same
-whole-IP decks, had passed in 6167 s. The offset runs (24 of 167.5 us), the mod_offset runs (24
+A landing after 43ecb24 with the same whole-IP decks did not finish within its CI's 7200 s, where
+that of 43ecb24 had passed in 6167 s. The offset runs (24 of 167.5 us), the mod_offset runs (24
 of 55.5 us) and the six startup runs held most of it, and two parts of that were waste.
 
 The offset and mod_offset decks judge one window after the hold and the guard, and spent 38.5 us of
@@ -83,13 +83,13 @@ chain               164 ones, +0.5 %FS        163 ones, -0.625 %FS
 ==================  ========================  ========================
 
 The product-sequence offset figures and the chain's 164 ones come from a clean-clone CI run of
-18c04e1 that was stopped before its end, the others from `signoff sim signoff/bafrailsense.toml
-BENCH --corner tt` with each build, and offset samples 3 and 4 from the clean-clone CI run of
-caa589c. The two mod_offset builds, run side by side, took 1152 and
+that landing's commit, stopped before its end, the others from `signoff sim signoff/bafrailsense.toml
+BENCH --corner tt` with each build, and offset samples 3 and 4 from a clean-clone CI run of
+the short-hold decks on a commit that did not land. The two mod_offset builds, run side by side, took 1152 and
 1197 s with the product's sequence and 782 and 810 s with the short hold.
 
 The chain moved by one count, on a mean whose ideal (163.55 ones) lies between the two counts, and
-counted 163 at ss_cold and ff_hot as well in the CI run of caa589c, against 164 with the product's
+counted 163 at ss_cold and ff_hot as well in that run, against 164 with the product's
 sequence, so the chain deck keeps the product's sequence.
 
 The stress report computed the sustained level of every pair above its 1.9 V screen exactly, about
@@ -108,7 +108,7 @@ The offset deck spends about 265 accepted and 100 rejected time points a clock c
 so clusters of 20 to 40 points around the edges that follow each CLK edge, and about 80 % of its
 analysis time in device evaluation. With itl4 raised from 10 to 30 a profile between 17 and 21 us
 counted exactly the same iterations, so the rejected points are step-size rejections, not Newton
-failures. Copies of the tt run of sample 1 of the clean-clone CI run of caa589c (gear, 0.804 uV,
+failures. Copies of the tt run of sample 1 of that clean-clone CI run (gear, 0.804 uV,
 74900 accepted points) were run with one option changed each, beside two to ten other ngspice
 runs.
 
@@ -129,3 +129,24 @@ first integrator's differential output at the window's end from 5.7 to 0.9 mV. T
 moves by microvolts with the step control, so none of these options is used. reltol=2e-3 happened to land near the CI figure on this sample, but with xtrtol=10, which
 loosens the same step control less, the figure moved by 5.9 uV, so that agreement is not taken as
 evidence.
+
+The tt runs of samples 1 and 5 of the clean-clone CI run of fc1e397 were copied and run again to
+their end with one option changed, beside that CI run and each other.
+
+=============================  ============  ============  ===========
+Run                            vos_abs_uv    vos_avg_uv    User CPU
+=============================  ============  ============  ===========
+sample 1, the CI run           2.025         30.59
+sample 1, reltol=3e-4          2.968         25.55         1597 s
+sample 1, bypass=1             5.746         16.10         854 s
+sample 5, the CI run           10.59         39.85
+sample 5, reltol=3e-4          3.095         31.35         1518 s
+sample 5, bypass=1             7.485         19.70         884 s
+=============================  ============  ============  ===========
+
+With reltol tightened both samples read about 3 uV, so the 10.59 uV of sample 5 at the default
+tolerance holds about 7.5 uV of integration error, which is also what the stretch row's miss is
+made of. Device bypass moved the time average by 14 to 20 uV on both samples, so it is not used.
+The row's 25 uV holds at either tolerance. The deck keeps the default tolerance, whose figures are
+read as carrying errors of up to about 8 uV, because reltol 3e-4 took 1.8 times the CPU time of
+bypass on the same runs, and the offset runs are already the largest part of CI.

@@ -54,8 +54,9 @@ ahead of VDD feeds VDD through the wells of the DAC's switches.
 Whole-IP figures, schematic transistors. Every bench below but chain_high runs in `signoff run
 signoff/bafrailsense.toml` at the corners its rows name. The decks power up from 0 V with `uic` and
 KLU and run as long as their sequence (see Simulation cost). The figures come from the clean-clone
-CI run of 5463480 (given under Benches), the worst over corners and samples first, and the last
-column names the bench. chain_high comes from development runs of an earlier brs_bias and brs_ota.
+CI run of fc1e397 (given under Benches), the worst over corners and samples first, and the last
+column names the bench. chain_high at tt and ff_hot comes from runs at fc1e397, and at ss_cold from a
+development run with an earlier brs_bias and brs_ota.
 
 | Figure | Limit | Result | Bench |
 |---|---|---|---|
@@ -70,18 +71,17 @@ column names the bench. chain_high comes from development runs of an earlier brs
 | startup_valid, from the later rail to a valid bitstream | 50 us | 21.00 us at worst (rail first at every corner), 20.51 us with VDD first, met | startup, both orders |
 | startup_stress, 1.8 V device stress lasting 1 ns | 1.98 V | 2.236 V at ff_hot with the rail first (worst) and 2.232 V with VDD first, drain to source of series NMOS of the rail plate drivers of brs_clkgen (xm138 and xm150); 2.198 V at ss_cold with VDD first (comparator latch, xm13) and 2.076 V with the rail first (brs_clkgen xm5); 2.175 and 2.173 V at tt (xm138), not met | startup, both orders |
 | mod_offset, modulator input offset at the sense input, 2 chop periods, 8 mismatch samples a corner (project row) | 5 uV | 23.0 uV at ss_cold (worst); at tt 7.42 to 18.64 uV on the 3 samples that print a figure, all above 5 uV, 5 unsettled by 0.55 to 4.03 uV; at ss_cold 1.20 to 23.01 uV on the 5 samples that print a figure (2 above 5 uV), 3 unsettled by 0.52 to 0.57 uV; at ff_hot 22.24 uV on the one sample that prints a figure, 7 unsettled by 0.69 to 16.95 uV, not met | mod_offset |
-| chain_high at 60 mV (project row, make target) | +-3 %FS | -1.875 %FS at ff_hot (worst), +0.375 %FS at tt, +1.5 %FS at ss_cold, met | `signoff sim benches/long.toml chain_high --corner X`, development runs |
-| chain_high integrator swing (project rows, make target) | 0.3 to 1.5 V | y1 0.194 to 1.845 V and y2 0.106 to 1.865 V at ff_hot (worst), y1 0.265 to 1.639 V and y2 0.127 to 1.736 V at tt, not met; ss_cold within (y1 0.419 to 1.438 V, y2 0.579 to 1.218 V) | the same runs |
+| chain_high at 60 mV (project row, make target) | +-3 %FS | -0.75 %FS at tt and ff_hot, +1.5 %FS at ss_cold, met | `signoff sim benches/long.toml chain_high --corner X` |
+| chain_high integrator swing (project rows, make target) | 0.3 to 1.5 V | y1 0.368 to 1.550 V and y2 0.290 to 1.561 V at ff_hot (worst), y1 0.389 to 1.516 V and y2 0.456 to 1.414 V at tt, not met; ss_cold within (y1 0.419 to 1.438 V, y2 0.579 to 1.218 V) | the same runs |
 
 The offset deck reads the settled buffer output 1 ns before each P1 fall, where the nominal front
 gain is defined, and prints the time average of the buffer output beside it as vos_avg_uv. The time
 average also holds the handover spikes that follow the opening of P1 and never reach Cs1. It gave
 25.8 to 39.9 uV at tt, 1.2 to 12.6 uV at ss_cold and 30.6 to 41.4 uV at ff_hot in the same runs
-(doc/notes/offset_sampling.rst). VCM_OUT between VREFP and VREFN leaves the circuit at tt as it was
-in DC, yet the tt samples moved from 0.25 to 4.00 uV in the CI run of caa589c to the figures
-above, sample 5 from 4.00 to 10.59 uV. With gear kept, the step-control options of
-doc/notes/simulation_cost.rst moved sample 1 by up to 5.9 uV, so a shift of that size is within
-what the step control alone can make. It was not examined further.
+(doc/notes/offset_sampling.rst). Copies of the tt runs of samples 1 and 5 read 2.97 and 3.10 uV
+with reltol tightened to 3e-4, against 2.03 and 10.59 uV at the default tolerance, so the offset
+figures carry integration errors of up to about 8 uV, and the stretch row's miss is one of them
+(doc/notes/simulation_cost.rst).
 
 cal_step holds the front end, the sink, the bias, the clocks and the sequencer, with Cs1 dumping on
 a fixed virtual ground, and integrates with gear at reltol 3e-4. The whole-IP version of the deck
@@ -134,6 +134,12 @@ With VDD ramping in 2 us and the rail absent, RAIL_OK rises to 1.34 V at tt (1.2
 samples a corner). The comparator's output stage pulls up through a pfet of L = 20 um, which is
 the likely cause, but this has not been examined. The whole-IP decks hold RST_N low until both
 supplies are up.
+
+In 10 of the 24 mismatch-sample runs of pm_buffer in the clean-clone CI run of fc1e397 (three at
+tt, six at ss_cold, one at ff_hot) the operating point converged only through ngspice's transient
+fallback, after gmin and source stepping failed, and signoff notes this. The raw-offset sigma of
+each corner (0.249 to 0.255 mV) includes those samples. The deck's nodesets were not examined
+further.
 
 The brs_ota figures come from `signoff sim signoff/bafrailsense.toml pm_ota --corner X` at each
 corner, with the Miller capacitors at 28 um, the nulling resistors at L = 25 um and the output
@@ -263,47 +269,29 @@ and brs_bias, which none of their benches holds.
 | railsw (both rails) | 20 s |
 | seq_smoke | 39 s |
 
-The whole-IP benches, timed from the run folders of a development run of the sign-off
-configuration on 8 cores with 8 to 11 ngspice runs at once. The time is the run's wall time, the
-stress pass of startup included.
+The whole-IP benches, timed from the run folders of the clean-clone CI run of fc1e397. The time is
+the run's wall time with eight CI runs at a time, the stress pass of startup included.
 
 | Whole-IP bench | Simulated | tt | ss_cold | ff_hot | In CI |
 |---|---|---|---|---|---|
-| chain | 170 us | 1386 s | 1298 s | 1256 s | yes |
-| cal_step (front end, gear, reltol 3e-4) | 87 us | 534 s | 537 s | 491 s | yes |
-| idle | 57 us | 301 s | | | yes, tt |
-| startup, each order, trapezoidal rule (1833a2e) | 113 us and the stress pass | 1043 to 1113 s | 367 to 647 s | 578 to 1468 s | yes |
-| startup, each order, gear (two to nine runs at a time) | 113 us and the stress pass | 1488 to 1557 s | 1403 to 1455 s | 2506 s with the rail first and 2983 s with VDD first, of which the stress report took about 1230 s | yes |
-| startup, each order, gear, bounded stress report (clean-clone CI run of caa589c, eight to eleven runs at a time) | 113 us and the stress pass | 3620 s with the rail first, 3754 s with VDD first | 3564 and 3736 s | 4099 and 4277 s, of which the stress pass and report took 650 to 700 s | yes |
-| chain and startup with VCM_OUT between VREFP and VREFN (clean-clone CI run of 5463480, eight runs at a time) | 166 us; 113 us and the stress pass | chain 2577 s; startup 2713 s with the rail first, 2904 s with VDD first | chain 2398 s; startup 2704 and 2892 s | chain 2477 s; startup 3297 and 3523 s, of which the stress pass and report took 755 and 777 s | yes |
-| offset, each of 8 samples, product sequence (4871e39) | 167.5 us | 859 to 1045 s | 815 to 953 s | 671 to 780 s | before caa589c |
-| offset, short-hold build | 145.5 us | 3552 and 3652 s (samples 1 and 2, beside ten other runs, on a machine where the 167.5 us deck took about 2130 s in the stopped clean-clone CI run of 18c04e1) | | | yes |
-| mod_offset, each of 8 samples, product sequence (4871e39) | 55.5 us | 235 to 262 s (1833a2e); 242 to 1019 s beside the CI run of 4871e39 | 245 to 467 s | 319 to 374 s | before caa589c |
-| mod_offset, short-hold build | 33.5 us | 782 and 810 s (samples 1 and 2, beside six other runs), against 1152 and 1197 s for the 55.5 us deck beside them | | | yes, every corner |
-| chain_high | 170 us | 1241 s | 1224 s | 1440 s, each beside seven to eleven other runs | no, make chain-high |
+| chain | 170 us | 2132 s | 1981 s | 1773 s | yes |
+| cal_step (front end, gear, reltol 3e-4) | 87 us | 825 s | 887 s | 697 s | yes |
+| idle | 57 us | 536 s | | | yes, tt |
+| startup, each order, gear, and the stress pass | 113 us | 2116 and 2286 s | 2172 and 2310 s | 2561 and 2737 s | yes |
+| offset, each of 8 samples, short-hold build | 145.5 us | 867 to 1403 s | 1475 to 1834 s | 905 to 1497 s | yes |
+| mod_offset, each of 8 samples, short-hold build | 33.5 us | 237 to 289 s | 252 to 291 s | 228 to 275 s | yes |
+| chain_high | 170 us | 2163 s | | 2127 s | no, make chain-high |
 
-The whole of .ci/run on a clean clone of commit 4871e39 with an empty HOME, with the tcltest suites
-(82 tests), `signoff run` and its two planted faults, took 5184 s (86.4 minutes) on 8 cores and
-ended with SIGNOFF OPEN, every failure listed in signoff/pending. For the first 30 minutes it shared
-the cores with up to eight development runs. It holds mod_offset at every corner and startup with
-gear; the two ff_hot startup runs, which started 48 minutes in and took about 35 minutes each, set
-its end. The clean-clone run of 8ce2148, with mod_offset at tt only and startup on the trapezoidal
-rule, took 4367 s (72.8 minutes).
-
-The landing CI of 43ecb24 took 6167 s, and that of 18c04e1 did not finish within its 7200 s. The
-offset and mod_offset decks then moved to the short-hold build and the stress report to its bound
-(doc/notes/simulation_cost.rst). A clean-clone run of caa589c (this configuration with the chain
-on a short-hold build as well, since reverted) with an empty HOME took 12234 s (3.4 hours) on 8
-cores of a machine that ran the 167.5 us offset deck in about 2130 s, with three development runs
-beside it for its first 40 minutes, and ended with SIGNOFF OPEN, every failure listed in
-signoff/pending. The six startup runs took 3564 to 4277 s each, the 24 offset runs 1694 to 2065 s,
-the 24 mod_offset runs 429 to 590 s and cal_step 1348 to 1586 s, eight runs at a time.
-
-A clean-clone run of 5463480 (VCM_OUT between VREFP and VREFN, the OTA's output sinks at L = 8 um)
-with an empty HOME and nothing else on the machine ran the six startup runs in 2704 to 3523 s, the
-chain in 2398 to 2577 s, the 24 offset runs in 1609 to 2572 s, cal_step in 1267 to 1488 s, idle in
-720 s and the mod_offset runs in about 400 to 460 s each, eight runs at a time. The whole of .ci/run took 11961 s (3.3 hours) and ended with
-SIGNOFF OPEN, spec 49 of 60 passed and every failure listed in signoff/pending, faults 2 of 2.
+The whole of .ci/run on a clean clone of fc1e397 with an empty HOME took 7835 s (131 minutes) on 8
+cores and ended with SIGNOFF OPEN, spec 49 of 60 passed and every failure listed in
+signoff/pending, faults 2 of 2. For its first 36 minutes the two chain_high runs above shared the
+cores with it, and from 57 to 101 minutes six short profiles and four copies of offset runs with
+other solver options (doc/notes/simulation_cost.rst), about 10000 CPU-seconds in all, so CI alone
+would have taken about 110 minutes there. The landing CI of 43ecb24 took 6167 s, and two later
+landings with the same whole-IP decks did not finish within 7200 s. Clean-clone runs of the same
+decks had taken
+11961 and 12234 s in sessions whose machine spent about twice the CPU time on each time point
+(profile table below), and 5184 s for 4871e39 with the bench lengths of that commit.
 
 ## Simulation cost
 
@@ -375,9 +363,10 @@ budget, and 10.2 to 10.8 s of one core per simulated microsecond on a loaded mac
 The railsw deck limits its step to 0.5 ns, hence its 1000 time points a cycle at least. The leaf
 benches are given in seconds a run, and only the clkgen deck has a rusage rate.
 
-The rows marked this machine come from the machine of the clean-clone CI run of caa589c, which
-took about twice the time of the earlier rows' machine for the same offset deck; their time points
-and Newton iterations a cycle, which do not depend on the machine, match the earlier rows.
+The rows marked slower machine come from a session whose machine took about twice the time of the
+other rows' machine for the same deck; their time points and Newton iterations a cycle, which do
+not depend on the machine, match the other rows. The row marked fc1e397 ran the same deck at 7.00
+s/us, nearer the 5.68 s/us of the earlier rows.
 
 The decks that read microvolts integrate with gear (offset, mod_offset and cal_step), because the
 trapezoidal rule rang on the reset edges and left the floating plates with charge that changed
@@ -396,15 +385,16 @@ At ff_hot VDD is 1.98 V, above the 1.9 V level at which the stress pass writes a
 920 of the 1461 node pairs are written. The report first bounds each written pair in one pass
 (every 1 ns window holds a whole bin of 0.5 ns, whose lowest point bounds the window's minimum) and
 computes the exact sustained level only from the highest bound down, until no bound left can reach
-the worst found. On the ff_hot run with the rail first of a clean-clone CI run of 18c04e1, stopped
+the worst found. On the ff_hot run with the rail first of an earlier clean-clone CI run, stopped
 later, it printed the same figures as the exact report of that run (2.23215 V, xm156 of
 brs_clkgen, d-s) in 15 minutes beside seven ngspice runs, where that run's exact report
 had ended 36 minutes after its last waveform was written.
 
 | Deck | Stretch | s/us | Accepted | Rejected | Newton/us | Run |
 |---|---|---|---|---|---|---|
-| offset at tt, short-hold build (sample 1), this machine | 20 to 26 us, after MRST | 13.93 | 265.3 | 102.6 | 3182 | `make profile BENCH=offset FROM=20u TO=26u AT=tstop=1u` on 05d50af, one other run beside it |
-| mod_offset at tt, short-hold build (sample 1), this machine | 20 to 26 us | 15.73 | 292.1 | 114.2 | 3812 | `make profile BENCH=mod_offset FROM=20u TO=26u AT=tstop=1u`, beside the offset profile |
+| offset at tt, short-hold build (sample 1), slower machine | 20 to 26 us, after MRST | 13.93 | 265.3 | 102.6 | 3182 | `make profile BENCH=offset FROM=20u TO=26u AT=tstop=1u`, one other run beside it |
+| offset at tt, short-hold build (sample 1), fc1e397 | 20 to 26 us, after MRST | 7.00 | 263.6 | 99.5 | 3144 | the same, one other run beside it; eight copies of its deck run at once took 4.2 to 5.7 s/us over the same stretch |
+| mod_offset at tt, short-hold build (sample 1), slower machine | 20 to 26 us | 15.73 | 292.1 | 114.2 | 3812 | `make profile BENCH=mod_offset FROM=20u TO=26u AT=tstop=1u`, beside the offset profile |
 | offset at tt (mismatch sample 1) | 40 to 50 us, after MRST | 5.68 | 258.4 | 97.2 | 3051 | `make profile BENCH=offset FROM=40u TO=50u AT=tstop=1u`, with four to six other ngspice runs |
 | offset at ss_cold | 40 to 50 us | 6.69 | 277.1 | 111.1 | 3580 | the same with CORNER=ss_cold, with a development run of the sign-off configuration beside it (8 to 11 runs) |
 | offset at ff_hot | 40 to 50 us | 6.20 | 255.9 | 104.3 | 3100 | the same with CORNER=ff_hot, as loaded |
