@@ -150,3 +150,8 @@ made of. Device bypass moved the time average by 14 to 20 uV on both samples, so
 The row's 25 uV holds at either tolerance. The deck keeps the default tolerance, whose figures are
 read as carrying errors of up to about 8 uV, because reltol 3e-4 took 1.8 times the CPU time of
 bypass on the same runs, and the offset runs are already the largest part of CI.
+
+Profiles of the offset deck at tt from 20 to 26 us, run side by side beside the same CI run, took
+73.5 s with the deck as it stands, 75.9 s with the largest step cut from 20 to 5 ns, 74.3 s at
+10 ns and 71.1 s with gear's order allowed up to 3 (maxord=3), with 3163 to 3841 accepted points,
+so none of these is used either.
