@@ -287,7 +287,8 @@ cores and ended with SIGNOFF OPEN, spec 49 of 60 passed and every failure listed
 signoff/pending, faults 2 of 2. For its first 36 minutes the two chain_high runs above shared the
 cores with it, and from 57 to 101 minutes six short profiles and four copies of offset runs with
 other solver options (doc/notes/simulation_cost.rst), about 10000 CPU-seconds in all, so CI alone
-would have taken about 110 minutes there. The landing CI of 43ecb24 took 6167 s, and two later
+would have taken about 110 minutes there. A second clean-clone run, of a3d4e14 (documents only
+changed), with nothing else on the machine, took 6330 s (105.5 minutes) with the same figures. The landing CI of 43ecb24 took 6167 s, and two later
 landings with the same whole-IP decks did not finish within 7200 s. Clean-clone runs of the same
 decks had taken
 11961 and 12234 s in sessions whose machine spent about twice the CPU time on each time point
